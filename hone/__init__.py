@@ -1,0 +1,1 @@
+"""HONE: second-order delta-sigma modulators on SKY130."""

@@ -1,0 +1,5 @@
+"""Entry point of python -m hone."""
+
+from hone.cli import main
+
+raise SystemExit(main())

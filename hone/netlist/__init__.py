@@ -1,0 +1,53 @@
+"""Cell netlists from jinja2 templates."""
+
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+CELLS = ("dsm_ota",)
+PORTS = {"dsm_ota": ("INP", "INN", "OUTP", "OUTN", "CMFB", "IBIAS", "VDDA", "VSS")}
+
+
+class NetlistError(RuntimeError):
+    """A sizes file that can't give a netlist."""
+
+
+def load_sizes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such sizes file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"{path}: {error}") from error
+
+
+def render(cell, sizes):
+    """Return the SPICE subcircuit of one cell."""
+    if cell not in CELLS:
+        raise NetlistError(f"no template for cell {cell}")
+    if cell not in sizes:
+        raise NetlistError(f"the sizes hold no table [{cell}]")
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    template = environment.get_template(f"{cell}.spice.j2")
+    try:
+        return template.render(**sizes[cell])
+    except jinja2.UndefinedError as error:
+        raise NetlistError(f"sizes of {cell}: {error}") from error
+
+
+def write(sizes_path, out_folder, cells=CELLS):
+    """Render each cell into OUT_FOLDER/CELL.spice and return the paths."""
+    sizes = load_sizes(sizes_path)
+    out_folder = Path(out_folder)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in cells:
+        path = out_folder / f"{cell}.spice"
+        path.write_text(render(cell, sizes))
+        print(f"hone netlist: wrote {path}")
+        written.append(path)
+    return written

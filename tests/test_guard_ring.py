@@ -1,0 +1,189 @@
+"""Tests of the guard ring check."""
+
+import importlib.util
+import os
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hone import cli
+from hone.checks import guard_ring
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "guard_ring" / "make_cases.py"
+
+
+def _load_cases():
+    spec = importlib.util.spec_from_file_location("guard_ring_cases", CASES)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+make_cases = _load_cases()
+CELL = make_cases.CELL
+
+GAP = "the p+ tap ring around the input pair has a gap at "
+NEAR_RING = "the closed p+ tap ring at (12.410, -4.010) to (25.530, 3.210) um does not contain it"
+
+# Expect each variant to pass or to fail with this text
+EXPECTED = {
+    "good": (True, None),
+    "one_contact": (True, None),
+    "drawing_labels": (True, None),
+    "rings_vss_inner": (True, None),
+    "rings_vss_outer": (True, None),
+    "near_dummies": (True, None),
+    "far_dummies": (True, None),
+    "no_ring": (False, "no p+ tap ring encloses the input pair: the cell has no p+ tap"),
+    "gap": (False, GAP + "(10.000, -1.025) to (10.410, 0.225) um"),
+    "narrow_gap": (False, GAP + "(10.000, -0.405) to (10.410, -0.395) um"),
+    "gap_at_limit": (False, GAP + "(10.000, -2.850) to (10.410, 2.050) um"),
+    "gap_past_limit": (False, "at (1.680, -1.000) to (6.020, 1.000) um: no p+ tap forms a loop"),
+    "vdda": (False, "is on net VDDA, not VSS"),
+    "uncontacted": (False, "is not contacted: no licon 66/44 ties it to li1"),
+    "beside": (False, NEAR_RING),
+    "beside_near_first": (False, NEAR_RING),
+    "beside_far_first": (False, NEAR_RING),
+    "no_inp": (False, "no input pair: no INP label in the top cell"),
+    "inn_off_gate": (False, "no input pair: net INN reaches no pfet gate"),
+    "rings_vdda_inner": (False, "is on net VDDA, not VSS"),
+    "rings_uncontacted_inner": (False, "is not contacted"),
+}
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("guard_ring")
+    written = make_cases.write_cases(folder)
+    print(f"wrote {len(written)} guard ring cases into {folder}")
+    return written
+
+
+def _command(*arguments):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "hone.checks.guard_ring", *map(str, arguments)],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+def test_every_variant_has_an_expectation():
+    assert set(EXPECTED) == set(make_cases.VARIANTS)
+
+
+@pytest.mark.parametrize("name", sorted(EXPECTED))
+def test_variant(cases, name):
+    ok, text = EXPECTED[name]
+    path, _ = cases[name]
+    result = guard_ring.check(path, CELL)
+    print(f"{name}: ok={result.ok} {result.messages}")
+    assert result.ok is ok
+    if ok:
+        assert result.messages == []
+    else:
+        assert len(result.messages) == 1
+        assert text in result.messages[0]
+
+
+def test_good_figures(cases):
+    path, outer = cases["good"]
+    result = guard_ring.check(path, CELL)
+    print(f"good: {result}")
+    assert result.ok
+    assert result.pair_diffusions == 2
+    assert result.dummy_diffusions == 2
+    assert result.ring_bbox == pytest.approx(outer, abs=1e-6)
+    assert result.ring_contacts == 74
+    assert result.ring_nets == ["VSS"]
+
+
+@pytest.mark.parametrize("name, count", [("near_dummies", 2), ("far_dummies", 0)])
+def test_dummy_spacing(cases, name, count):
+    result = guard_ring.check(cases[name][0], CELL)
+    print(f"{name}: {result.dummy_diffusions} dummy diffusions")
+    assert result.ok
+    assert result.dummy_diffusions == count
+
+
+def test_outer_ring_is_reported_when_it_passes(cases):
+    path, inner = cases["rings_vss_outer"]
+    result = guard_ring.check(path, CELL)
+    print(f"rings_vss_outer: ring {result.ring_bbox}, inner ring {inner}")
+    assert result.ok
+    assert result.ring_bbox[0] < inner[0] and result.ring_bbox[2] > inner[2]
+    assert result.ring_nets == ["VSS"]
+
+
+def test_missing_gds(tmp_path):
+    result = guard_ring.check(tmp_path / "absent.gds", CELL)
+    print(f"missing: {result.messages}")
+    assert not result.ok
+    assert "is missing" in result.messages[0]
+
+
+@pytest.mark.parametrize("content", ["random", "empty", "truncated"])
+def test_garbled_gds(cases, tmp_path, content):
+    path = tmp_path / f"{content}.gds"
+    if content == "random":
+        path.write_bytes(random.Random(7).randbytes(4096))
+    elif content == "empty":
+        path.write_bytes(b"")
+    else:
+        path.write_bytes(cases["good"][0].read_bytes()[:3000])
+    result = guard_ring.check(path, CELL)
+    print(f"{content}: {result.messages}")
+    assert not result.ok
+    assert "cannot be read" in result.messages[0]
+
+
+def test_unknown_cell(cases):
+    result = guard_ring.check(cases["good"][0], "nocell")
+    print(f"unknown cell: {result.messages}")
+    assert not result.ok
+    assert result.messages == [f"cell nocell is not in {cases['good'][0]} (top cells: {CELL})"]
+
+
+def test_module_command(cases, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(random.Random(11).randbytes(2048))
+    runs = [
+        ("good", (cases["good"][0], "--cell", CELL), 0, "guard ring: PASS"),
+        ("gap", (cases["gap"][0], "--cell", CELL), 1, "guard ring: FAIL: the p+ tap ring around"),
+        ("vdda", (cases["vdda"][0], "--cell", CELL), 1, "guard ring: FAIL: the p+ tap ring at"),
+        ("missing", (tmp_path / "absent.gds", "--cell", CELL), 1, "guard ring: FAIL: GDS file"),
+        ("garbled", (garbled, "--cell", CELL), 1, "cannot be read"),
+        ("unknown cell", (cases["good"][0], "--cell", "nocell"), 1, "cell nocell is not in"),
+    ]
+    for name, arguments, status, text in runs:
+        run = _command(*arguments)
+        print(f"python -m hone.checks.guard_ring, {name}: exit {run.returncode}")
+        print(run.stdout, run.stderr)
+        assert run.returncode == status
+        assert text in run.stdout
+    assert "input pair: 2 pfet diffusions on INP and INN, 2 dummy diffusions" in _command(*runs[0][1]).stdout
+
+
+def test_hone_check_command(cases, capsys):
+    good = str(cases["good"][0])
+    uncontacted = str(cases["uncontacted"][0])
+    runs = [
+        ("good", [good, "--cell", CELL], 0),
+        ("uncontacted", [uncontacted, "--cell", CELL], 1),
+        ("unknown cell", [good, "--cell", "nocell"], 1),
+    ]
+    for name, arguments, status in runs:
+        code = cli.main(["check", "guard-ring", *arguments])
+        output = capsys.readouterr().out
+        with capsys.disabled():
+            print(f"hone check guard-ring, {name}: exit {code}")
+        assert code == status
+        assert ("guard ring: PASS" in output) is (status == 0)
+
+
+def test_built_ota():
+    path = ROOT / "build" / "gds" / "dsm_ota.gds"
+    result = guard_ring.check(path, "dsm_ota")
+    print("\n".join(guard_ring.report(result, path, "dsm_ota")))
+    assert result.ok, result.messages
