@@ -1,10 +1,13 @@
 * dsm_ota bench: DC gain, loop gain, linear swing and current
-* The OTA sees the first integrator's feedback network: CI = 2.5 pF from each output to its summing node,
-* 0.512 pF from the summing node to ground (feedback factor 0.83 before the OTA's own input capacitance)
-* and 0.6 pF of load. The common-mode loop is ideal and lives only in this bench.
+* The OTA drives 0.6 pF on each output, the load of the first integrator, and its inputs take 0.83 of the
+* differential output back through ideal sources, the integrator's feedback factor. The loop gain is broken
+* at the OTA inputs, which the ideal sources drive with zero impedance, so voltage injection gives it exactly.
+* The common-mode loop on CMFB and the feedback are ideal and live only in this bench. The common-mode loop
+* has a low gain, which keeps ngspice's DC sweep converging, and is centred on the value it finds at the
+* first operating point, so the output common mode stays at VCM.
 
-.param vcm=0.8 vcmi=0.3 cint=2.5p csum=0.512p cload=0.6p
-.param servo_gain=1000 cm_gain=20 cm_start=0.7
+.param vcm=0.8 vcmi=0.3 beta=0.83 cload=0.6p
+.param cm_gain=2
 
 vdda vdda 0 {vdd}
 vss vss 0 0
@@ -13,58 +16,38 @@ ibias nbias ibias 10u
 
 xdut inp inn outp outn cmfb ibias vdda vss dsm_ota
 
-* ideal common-mode loop on the CMFB input
-ecm cmfb 0 vol='cm_start + cm_gain*((v(outp)+v(outn))/2 - vcm)'
+* ideal common-mode loop on the CMFB input, centred at its start value
+vcmstart cmstart 0 dc 0.7
+ecm cmfb 0 vol='v(cmstart) + cm_gain*((v(outp)+v(outn))/2 - vcm)'
 
-* loads and feedback network
+* loads
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
-cintp outn sump {cint}
-cintn outp sumn {cint}
-csump sump 0 {csum}
-csumn sumn 0 {csum}
 
-* summing-node bias: a servo sets the differential input for a target output, else both sit at VCMI
-vtarget target 0 dc 0
-vservo servo 0 dc 0
-eservo drive 0 vol='v(servo)*0.2*tanh(servo_gain*(v(target) - v(outp) + v(outn))/0.2)'
-rdrivep drive drivep 1e6
-cdrivep drivep 0 1e3
-esump biasp 0 vol='vcmi + v(drivep)/2'
-esumn biasn 0 vol='vcmi - v(drivep)/2'
-rsump biasp sump 1e9
-rsumn biasn sumn 1e9
+* feedback of beta, or an open loop driven by a differential input
+vfeedback feedback 0 dc 1
+vdifference difference 0 dc 0
+efeedbackp returnp 0 vol='vcmi + v(difference)/2 - v(feedback)*beta*(v(outp) - v(outn))/2'
+efeedbackn returnn 0 vol='vcmi - v(difference)/2 + v(feedback)*beta*(v(outp) - v(outn))/2'
 
-* loop-break probes and injection sources (Middlebrook)
-vprobep inp sump dc 0 ac 0
-vproben inn sumn dc 0 ac 0
-iinjectp 0 sump dc 0 ac 0
-iinjectn 0 sumn dc 0 ac 0
+* loop-break probes
+vprobep inp returnp dc 0 ac 0.5
+vproben inn returnn dc 0 ac -0.5
 
 .control
 set noaskquit
 
-* current at zero differential output
+* centre the common-mode loop, then take the current at zero differential output
 op
-let current = -i(vdda)
-let current_ua = current*1e6
+let centre = v(cmfb)
+alter vcmstart dc=$&centre
+op
+let current_ua = -i(vdda)*1e6
 echo "current_ua = $&current_ua"
 
-* loop gain, voltage injection
-alter vprobep acmag=0.5
-alter vproben acmag=-0.5
+* loop gain
 ac dec 40 1e3 1e10
-let tv = -(v(sump) - v(sumn))/(v(inp) - v(inn))
-
-* loop gain, current injection
-alter vprobep acmag=0
-alter vproben acmag=0
-alter iinjectp acmag=0.5
-alter iinjectn acmag=-0.5
-ac dec 40 1e3 1e10
-let loadside = -(i(vprobep) - i(vproben))
-let ti = (1 - loadside)/loadside
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop = -(v(returnp) - v(returnn))/(v(inp) - v(inn))
 let loopdb = db(loop)
 let loopphase = cph(loop)*180/pi
 meas ac loop_ugf when loopdb=0
@@ -74,21 +57,21 @@ let phase_margin_deg = 180 + loop_phase
 echo "loop_ugf_mhz = $&loop_ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 
-* DC gain against differential output, from a servo sweep at tight tolerances
-alter vservo dc=1
+* open-loop DC gain against differential output, from a fine input sweep
+alter vfeedback dc=0
 option reltol=1e-6 vntol=1e-10 abstol=1e-13
-dc vtarget -1 1 0.01
+dc vdifference -5m 5m 5u
 let outputs = v(outp) - v(outn)
-let inputs = v(inp) - v(inn)
-let gain = deriv(outputs)/deriv(inputs)
-meas dc gain0 find gain at=0
-let gain_db = db(gain0)
+let gain = deriv(outputs)
+meas dc input_zero when outputs=0
+meas dc gain_zero find gain when outputs=0
+let gain_db = db(gain_zero)
 echo "gain_db = $&gain_db"
 
 * linear swing: nearest output on each side where the gain falls to half of that at zero
-let half = gain*0 + gain0/2
-meas dc upper when gain=half fall=1 from=0
-meas dc lower when gain=half rise=last to=0
+let half = gain*0 + gain_zero/2
+meas dc upper find outputs when gain=half fall=1 from=$&input_zero
+meas dc lower find outputs when gain=half rise=last to=$&input_zero
 let swing_v = upper
 if -lower < upper
   let swing_v = -lower

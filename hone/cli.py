@@ -6,6 +6,9 @@ import sys
 from hone import spec
 from hone.devices import command as devices
 from hone.checks import command as checks
+from hone import netlist
+from hone import sizing
+from hone.layout import command as layouts
 
 _PREFIXES = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"),
              (1e-12, "p"))
@@ -64,6 +67,9 @@ def parser():
     command.set_defaults(run=spec_command)
     devices.add_command(commands)
     checks.add_command(commands)
+    sizing.add_command(commands)
+    netlist.add_command(commands)
+    layouts.add_command(commands)
     return parser
 
 

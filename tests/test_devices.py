@@ -11,18 +11,18 @@ import numpy as np
 import pytest
 
 from hone import ngspice
-from hone.devices import TableError, default_jobs, load_table
-from hone.devices.command import add_command
-from hone.devices.sweep import COLUMNS, deck, table_text
+from hone.devices import TableError, default_jobs, drain_voltages, load_table
+from hone.devices.command import add_command, command_line
+from hone.devices.sweep import COLUMNS, VDS_VALUES, deck, table_text
 
 CASES = Path(__file__).parent / "cases" / "devices"
 FIELDS = ("gm_id", "vgs", "id_per_um", "gm_per_um", "gds_per_um", "gmb_per_um", "vth", "vdsat",
           "cgg_per_um", "cgs_per_um", "cgd_per_um", "cdd_per_um", "intrinsic_gain")
 
 
-def tabulated(table, length, index):
+def tabulated(table, length, index, vds=0.4):
     """Figures of one tabulated point under the operating point names."""
-    curve = table.curve(length)
+    curve = table.curve(length, vds)
     return {name: float(curve[name][index]) for name in FIELDS}
 
 
@@ -35,18 +35,19 @@ def assert_between(point, low, high, where):
 
 
 def synthetic_table(folder, curves):
-    """Write a table whose curves have the given gm/Id, and return its path."""
-    header = {"generator": "tests/test_devices.py", "device": "sky130_fd_pr__nfet_01v8",
-              "corner": {"name": "tt"}, "vds": 0.4, "width_um": 10.0}
+    """Write a table whose curves (|Vds|, length, gm/Id) have the given gm/Id, and return its path."""
+    vds_values = sorted({vds for vds, _, _ in curves})
+    header = {"format": 2, "generator": "tests/test_devices.py", "device": "sky130_fd_pr__nfet_01v8",
+              "corner": {"name": "tt"}, "vds": vds_values, "width_um": 10.0}
     written = []
-    for length, gm_id in curves:
+    for vds, length, gm_id in curves:
         count = len(gm_id)
         ramp = np.linspace(1.0, 2.0, count)
         current = np.geomspace(1e-9, 1e-4, count)
         columns = {name: list(ramp) for name in COLUMNS}
         columns.update(vgs=list(np.linspace(0.2, 1.8, count)), id=list(current), gm=list(current * gm_id),
                        gm_id=list(gm_id), id_per_um=list(current / 10))
-        written.append({"length_um": length, **columns})
+        written.append({"vds": vds, "length_um": length, **columns})
     path = Path(folder) / "nfet_tt.json"
     path.write_text(json.dumps({"header": header, "curves": written}))
     return path
@@ -63,38 +64,89 @@ def test_case_header_names_generator(table):
     assert header["generator"] == "hone devices"
     assert header["command"].startswith("hone devices --out tests/cases/devices")
     assert table.lengths_um == (0.5, 1.0)
-    assert header["vds"] == 0.4 and header["width_um"] == 10.0
+    assert header["format"] == 2 and header["vds"] == [0.15, 0.4, 1.1] and header["width_um"] == 10.0
+    assert table.vds_values == (0.15, 0.4, 1.1)
 
 
 def test_tabulated_points_at_vgs(table):
-    for length in table.lengths_um:
-        for index, vgs in enumerate(table.curve(length)["vgs"]):
-            point = asdict(table.at_vgs(length, float(vgs)))
-            expected = tabulated(table, length, index)
-            print(f"{table.device} L = {length:g} um Vgs = {vgs:.2f} V")
-            for name in FIELDS:
-                assert point[name] == pytest.approx(expected[name], rel=1e-9), name
+    for vds in table.vds_values:
+        for length in table.lengths_um:
+            for index, vgs in enumerate(table.curve(length, vds)["vgs"]):
+                point = asdict(table.at_vgs(length, float(vgs), vds=vds))
+                expected = tabulated(table, length, index, vds)
+                print(f"{table.device} L = {length:g} um |Vds| = {vds:g} V Vgs = {vgs:.2f} V")
+                assert point["vds"] == vds
+                for name in FIELDS:
+                    assert point[name] == pytest.approx(expected[name], rel=1e-9), name
 
 
 def test_tabulated_points_at_gm_id(table):
-    for length in table.lengths_um:
-        curve = table.curve(length)
-        for index in curve["branch"]:
-            point = asdict(table.at_gm_id(length, float(curve["gm_id"][index])))
-            expected = tabulated(table, length, index)
-            print(f"{table.device} L = {length:g} um gm/Id = {curve['gm_id'][index]:.3f}")
-            for name in FIELDS:
-                assert point[name] == pytest.approx(expected[name], rel=1e-9), name
+    for vds in table.vds_values:
+        for length in table.lengths_um:
+            curve = table.curve(length, vds)
+            for index in curve["branch"]:
+                point = asdict(table.at_gm_id(length, float(curve["gm_id"][index]), vds=vds))
+                expected = tabulated(table, length, index, vds)
+                print(f"{table.device} L = {length:g} um |Vds| = {vds:g} V "
+                      f"gm/Id = {curve['gm_id'][index]:.3f}")
+                for name in FIELDS:
+                    assert point[name] == pytest.approx(expected[name], rel=1e-9), name
 
 
 def test_tabulated_points_at_id_per_um(table):
-    for length in table.lengths_um:
-        for index, density in enumerate(table.curve(length)["id_per_um"]):
-            point = asdict(table.at_id_per_um(length, float(density)))
-            expected = tabulated(table, length, index)
-            print(f"{table.device} L = {length:g} um Id/W = {density:.3e} A/um")
-            for name in FIELDS:
-                assert point[name] == pytest.approx(expected[name], rel=1e-9), name
+    for vds in table.vds_values:
+        for length in table.lengths_um:
+            for index, density in enumerate(table.curve(length, vds)["id_per_um"]):
+                point = asdict(table.at_id_per_um(length, float(density), vds=vds))
+                expected = tabulated(table, length, index, vds)
+                print(f"{table.device} L = {length:g} um |Vds| = {vds:g} V Id/W = {density:.3e} A/um")
+                for name in FIELDS:
+                    assert point[name] == pytest.approx(expected[name], rel=1e-9), name
+
+
+def test_default_vds_is_the_old_sweep(table):
+    for length in (0.5, 0.75, 1.0):
+        print(f"{table.device} L = {length:g} um at the default |Vds|")
+        assert table.at_vgs(length, 0.9) == table.at_vgs(length, 0.9, vds=0.4)
+        assert table.at_gm_id(length, 10.0) == table.at_gm_id(length, 10.0, vds=0.4)
+        assert table.at_id_per_um(length, 1e-6) == table.at_id_per_um(length, 1e-6, vds=0.4)
+        assert table.gm_id_range(length) == table.gm_id_range(length, 0.4)
+
+
+@pytest.mark.parametrize("length", [0.5, 0.75])
+def test_between_neighbours_in_vds(table, length):
+    for low, high in zip(table.vds_values[:-1], table.vds_values[1:]):
+        for share in (0.25, 0.5):
+            vds = low + share * (high - low)
+            for method, position in (("at_vgs", 0.9), ("at_id_per_um", 1e-6), ("at_gm_id", 12.0)):
+                lookup = getattr(table, method)
+                point, first, second = (lookup(length, position, vds=value) for value in (vds, low, high))
+                print(f"{table.device} L = {length:g} um |Vds| = {vds:.4g} V {method}({position:g})")
+                assert point.vds == pytest.approx(vds, rel=1e-12)
+                assert_between(point, first, second, f"{method} at |Vds| = {vds} V")
+                for name in FIELDS:
+                    blend = (1 - share) * getattr(first, name) + share * getattr(second, name)
+                    assert getattr(point, name) == pytest.approx(blend, rel=1e-9), name
+
+
+def test_vds_limits(table):
+    for vds in (0.15, 0.15 * (1 + 1e-10), 1.1, 1.1 * (1 - 1e-10)):
+        print(f"{table.device} |Vds| = {vds!r} V inside")
+        table.at_vgs(0.5, 0.9, vds=vds)
+    for vds in (0.15 * (1 - 1e-6), 1.1 * (1 + 1e-6), 0.1, 1.4, -0.4):
+        print(f"{table.device} |Vds| = {vds:.7g} V outside")
+        message = re.escape(f"|Vds| = {vds:.7g} V is outside the swept range 0.15 to 1.1 V of {table.device}")
+        for method, position in (("at_vgs", 0.9), ("at_id_per_um", 1e-6), ("at_gm_id", 10.0)):
+            with pytest.raises(ValueError, match=message):
+                getattr(table, method)(0.75, position, vds=vds)
+        for method in ("gm_id_range", "vgs_range", "id_per_um_range"):
+            with pytest.raises(ValueError, match=message):
+                getattr(table, method)(0.75, vds)
+
+
+def test_untabulated_vds_curve_is_refused(table):
+    with pytest.raises(ValueError, match=re.escape("|Vds| = 0.2 V is not a tabulated |Vds|")):
+        table.curve(0.5, 0.2)
 
 
 def test_between_neighbours_at_id_per_um(table):
@@ -192,7 +244,7 @@ def test_vgs_limits(table):
 def test_range_between_lengths_is_the_overlap(tmp_path, order):
     wide, narrow = np.linspace(30.0, 2.0, 15), np.linspace(25.0, 1.0, 15)
     first, second = (wide, narrow) if order == "wide range at L = 1" else (narrow, wide)
-    synthetic_table(tmp_path, [(1.0, first), (2.0, second)])
+    synthetic_table(tmp_path, [(0.4, 1.0, first), (0.4, 2.0, second)])
     table = load_table(tmp_path, "nfet", "tt")
     print(f"{order}: {table.gm_id_range(1.5)}")
     assert table.gm_id_range(1.5) == pytest.approx((2.0, 25.0))
@@ -201,10 +253,45 @@ def test_range_between_lengths_is_the_overlap(tmp_path, order):
         table.at_gm_id(1.5, 26.0)
 
 
+@pytest.mark.parametrize("order", ["wide range at 0.2 V", "wide range at 0.6 V"])
+def test_range_between_vds_is_the_overlap(tmp_path, order):
+    wide, narrow = np.linspace(30.0, 2.0, 15), np.linspace(25.0, 1.0, 15)
+    first, second = (wide, narrow) if order == "wide range at 0.2 V" else (narrow, wide)
+    synthetic_table(tmp_path, [(0.2, 1.0, first), (0.6, 1.0, second)])
+    table = load_table(tmp_path, "nfet", "tt")
+    print(f"{order}: {table.gm_id_range(1.0, 0.4)}")
+    assert table.gm_id_range(1.0, 0.4) == pytest.approx((2.0, 25.0))
+    assert table.gm_id_range(1.0, 0.2) == pytest.approx((first.min(), first.max()))
+    message = re.escape("outside the reachable range 2 to 25 1/V of sky130_fd_pr__nfet_01v8 at tt, "
+                        "L = 1 um, |Vds| = 0.4 V")
+    with pytest.raises(ValueError, match=message):
+        table.at_gm_id(1.0, 26.0, vds=0.4)
+
+
+def test_hump_branch_is_kept_per_vds(tmp_path):
+    # Give the curve at 0.2 V a hump and the one at 0.6 V none
+    hump = np.array([20.0, 24.0, 28.0, 26.0, 18.0, 16.0, 17.0, 17.5, 15.0, 10.0, 5.0, 2.0])
+    smooth = np.linspace(28.0, 2.0, 12)
+    synthetic_table(tmp_path, [(0.2, 1.0, hump), (0.6, 1.0, smooth)])
+    table = load_table(tmp_path, "nfet", "tt")
+    print(f"branches {list(table.curve(1.0, 0.2)['branch'])} and {list(table.curve(1.0, 0.6)['branch'])}")
+    assert list(table.curve(1.0, 0.2)["branch"]) == [2, 3, 4, 7, 8, 9, 10, 11]
+    assert list(table.curve(1.0, 0.6)["branch"]) == list(range(12))
+    vgs = table.curve(1.0, 0.2)["vgs"]
+    for gm_id in (17.5, 16.0):
+        at_hump = table.at_gm_id(1.0, gm_id, vds=0.2).vgs
+        at_smooth = table.at_gm_id(1.0, gm_id, vds=0.6).vgs
+        middle = table.at_gm_id(1.0, gm_id, vds=0.4).vgs
+        print(f"gm/Id = {gm_id}: Vgs {at_hump:.4f} V at 0.2 V, {at_smooth:.4f} V at 0.6 V, "
+              f"{middle:.4f} V between")
+        assert at_hump >= vgs[7]
+        assert middle == pytest.approx(0.5 * (at_hump + at_smooth), rel=1e-12)
+
+
 def test_hump_maps_to_strong_inversion(tmp_path):
     # Rise to a peak, fall, rise again in a hump, then fall toward strong inversion
     gm_id = np.array([20.0, 24.0, 28.0, 26.0, 18.0, 16.0, 17.0, 17.5, 15.0, 10.0, 5.0, 2.0])
-    synthetic_table(tmp_path, [(1.0, gm_id)])
+    synthetic_table(tmp_path, [(0.4, 1.0, gm_id)])
     table = load_table(tmp_path, "nfet", "tt")
     curve = table.curve(1.0)
     print(f"branch {[int(index) for index in curve['branch']]}")
@@ -237,9 +324,41 @@ def test_garbled_table_names_path(tmp_path):
         load_table(tmp_path, "sky130_fd_pr__pfet_01v8", "tt")
 
 
-@pytest.mark.parametrize("damage", ["no gm column", "text in vgs", "falling vgs", "other corner", "other device",
-                                    "no curves", "negative current", "falling current",
-                                    "infinite gain"])
+def one_vds_table(folder, vds=0.4):
+    """Write the committed nfet table as a format 1 table of its curves at one |Vds|."""
+    data = json.loads((CASES / "nfet_tt.json").read_text())
+    header = {key: value for key, value in data["header"].items() if key != "format"}
+    header["vds"] = vds
+    curves = [{key: value for key, value in curve.items() if key != "vds"}
+              for curve in data["curves"] if curve["vds"] == vds]
+    path = Path(folder) / "nfet_tt.json"
+    path.write_text(json.dumps({"header": header, "curves": curves}))
+    return path
+
+
+def test_one_vds_table_reads_at_its_vds(tmp_path):
+    one_vds_table(tmp_path)
+    old = load_table(tmp_path, "nfet", "tt")
+    new = load_table(CASES, "nfet", "tt")
+    print(f"format 1 table at |Vds| = {old.vds_values} V")
+    assert old.vds_values == (0.4,) and old.lengths_um == (0.5, 1.0)
+    for length in (0.5, 0.75, 1.0):
+        assert old.at_vgs(length, 0.9) == new.at_vgs(length, 0.9)
+        assert old.at_gm_id(length, 10.0, vds=0.4) == new.at_gm_id(length, 10.0, vds=0.4)
+        assert old.at_id_per_um(length, 1e-6) == new.at_id_per_um(length, 1e-6)
+    for vds in (0.15, 0.4 * (1 + 1e-6)):
+        print(f"format 1 table at |Vds| = {vds:.7g} V")
+        message = re.escape(f"|Vds| = {vds:.7g} V is outside the swept range 0.4 to 0.4 V")
+        with pytest.raises(ValueError, match=message):
+            old.at_vgs(0.5, 0.9, vds=vds)
+
+
+@pytest.mark.parametrize("damage", ["no gm column", "text in vgs", "falling vgs", "other corner",
+                                    "other device", "no curves", "negative current", "falling current",
+                                    "infinite gain", "unknown format", "vds not a list", "falling vds list",
+                                    "empty vds list", "curve at an unlisted vds", "curve without vds",
+                                    "length missing at a vds", "length twice at a vds",
+                                    "format 1 with a vds list"])
 def test_damaged_table_names_path(tmp_path, damage):
     data = json.loads((CASES / "nfet_tt.json").read_text())
     curve = data["curves"][0]
@@ -261,11 +380,30 @@ def test_damaged_table_names_path(tmp_path, damage):
         curve["id_per_um"][6] = curve["id_per_um"][5] * 0.5
     elif damage == "infinite gain":
         curve["gain"][5] = float("inf")
+    elif damage == "unknown format":
+        data["header"]["format"] = 3
+    elif damage == "vds not a list":
+        data["header"]["vds"] = 0.4
+    elif damage == "falling vds list":
+        data["header"]["vds"] = [0.15, 1.1, 0.4]
+    elif damage == "empty vds list":
+        data["header"]["vds"] = []
+    elif damage == "curve at an unlisted vds":
+        curve["vds"] = 0.3
+    elif damage == "curve without vds":
+        del curve["vds"]
+    elif damage == "length missing at a vds":
+        del data["curves"][-1]
+    elif damage == "length twice at a vds":
+        data["curves"][1]["length_um"] = curve["length_um"]
+    elif damage == "format 1 with a vds list":
+        del data["header"]["format"]
     path = tmp_path / "nfet_tt.json"
     path.write_text(json.dumps(data))
     print(damage)
-    with pytest.raises(TableError, match=re.escape(str(path))):
+    with pytest.raises(TableError, match=re.escape(str(path))) as error:
         load_table(tmp_path, "nfet", "tt")
+    print(error.value)
 
 
 def test_unknown_device_is_refused():
@@ -279,14 +417,35 @@ def test_table_text_is_json():
     assert json.loads(table_text(data["header"], data["curves"])) == data
 
 
-def test_deck_has_one_instance_a_length():
+def test_deck_has_one_instance_a_length_and_one_sweep_a_vds():
     corner = ngspice.Corner("tt", "tt", 1.8, 27)
-    text = deck("pfet", corner, (0.5, 1.0), vds=0.4, vgs_step=0.05)
+    text = deck("pfet", corner, (0.5, 1.0), vds_values=(0.15, 0.4), vgs_step=0.05)
     print("pfet deck at tt")
-    assert "vd1 d1 0 -0.4" in text and "vd2 d2 0 -0.4" in text
-    assert "xm1 d1 g 0 0 sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1" in text
-    assert "xm2 d2 g 0 0 sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1" in text
-    assert "dc vg -0.2 -1.8 -0.05" in text
+    assert "vd d 0 -0.15" in text
+    assert "xm1 d g 0 0 sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1" in text
+    assert "xm2 d g 0 0 sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1" in text
+    assert text.count("dc vg -0.2 -1.8 -0.05") == 2
+    lines = text.splitlines()
+    first, second = lines.index("alter vd dc = -0.15"), lines.index("alter vd dc = -0.4")
+    assert first < second
+    assert lines[first + 2].startswith("wrdata vds1_length1.txt @m.xm1.msky130_fd_pr__pfet_01v8[id]")
+    assert lines[second + 3].startswith("wrdata vds2_length2.txt @m.xm2.msky130_fd_pr__pfet_01v8[id]")
+    assert "print points1" in lines and "print points2" in lines
+
+
+def test_vds_list_stops_at_vdd():
+    for vdd, kept in ((1.8, VDS_VALUES), (1.4, VDS_VALUES), (1.4 * (1 - 1e-6), VDS_VALUES[:-1]),
+                      (0.1, (0.1,))):
+        corner = ngspice.Corner("tt", "tt", vdd, 27)
+        print(f"VDD = {vdd:.7g} V: |Vds| {drain_voltages(corner)}")
+        assert drain_voltages(corner) == kept
+    assert drain_voltages(ngspice.Corner("tt", "tt", 1.8, 27), (0.4, 0.15, 0.4)) == (0.15, 0.4)
+    message = re.escape("no |Vds| of 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.1, 1.4 V fits below VDD = 0.09 V "
+                        "of corner tt")
+    with pytest.raises(ValueError, match=message):
+        drain_voltages(ngspice.Corner("tt", "tt", 0.09, 27))
+    with pytest.raises(ValueError, match="must be positive and not empty"):
+        drain_voltages(ngspice.Corner("tt", "tt", 1.8, 27), ())
 
 
 def test_command_jobs_default_and_limit():
@@ -301,28 +460,46 @@ def test_command_jobs_default_and_limit():
         parser.parse_args(["devices", "--jobs", "0"])
 
 
-def test_operating_point_matches_table(tmp_path):
+def test_command_vds_is_repeatable_and_recorded():
+    parser = argparse.ArgumentParser(prog="hone")
+    add_command(parser.add_subparsers(dest="command"))
+    assert parser.parse_args(["devices"]).vds is None
+    arguments = parser.parse_args(["devices", "--vds", "0.15", "--vds", "1.1"])
+    print(command_line(arguments))
+    assert arguments.vds == [0.15, 1.1]
+    assert command_line(arguments) == "hone devices --out build/devices --vds 0.15 --vds 1.1"
+    for wrong in ("0", "-0.4", "high"):
+        with pytest.raises(SystemExit):
+            parser.parse_args(["devices", "--vds", wrong])
+
+
+@pytest.mark.parametrize("vds", [0.4, 0.15])
+def test_operating_point_matches_table(tmp_path, vds):
     table = load_table(CASES, "nfet", "tt")
     corner = ngspice.Corner(**table.header["corner"])
     length = 0.5
-    vgs = float(table.curve(length)["vgs"][10])
+    vgs = float(table.curve(length, vds)["vgs"][10])
     width = table.width_um
     name = "@m.xm.msky130_fd_pr__nfet_01v8"
     text = (f"* nfet operating point\n{ngspice.header(corner)}"
-            f"vg g 0 {vgs:g}\nvd d 0 {table.vds:g}\n"
+            f"vg g 0 {vgs:g}\nvd d 0 {vds:g}\n"
             f"xm d g 0 0 sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} nf=1\n"
             f".control\nop\nlet drain_current = {name}[id]\nlet transconductance = {name}[gm]\n"
-            f"print drain_current transconductance\n.endc\n.end\n")
+            f"let output_conductance = {name}[gds]\n"
+            f"print drain_current transconductance output_conductance\n.endc\n.end\n")
     values = ngspice.run(text, tmp_path / "op", name="op")
     current = abs(values["drain_current"])
     gm = values["transconductance"]
-    point = table.at_vgs(length, vgs)
-    print(f"Vgs = {vgs:g} V: Id/W {current / width:.4e} A/um against {point.id_per_um:.4e}, "
-          f"gm/W {gm / width:.4e} S/um against {point.gm_per_um:.4e}")
+    gds = values["output_conductance"]
+    point = table.at_vgs(length, vgs, vds=vds)
+    print(f"|Vds| = {vds:g} V, Vgs = {vgs:g} V: Id/W {current / width:.4e} A/um against "
+          f"{point.id_per_um:.4e}, gm/W {gm / width:.4e} S/um against {point.gm_per_um:.4e}, "
+          f"gds/W {gds / width:.4e} S/um against {point.gds_per_um:.4e}")
     assert current / width == pytest.approx(point.id_per_um, rel=0.02)
     assert gm / width == pytest.approx(point.gm_per_um, rel=0.02)
+    assert gds / width == pytest.approx(point.gds_per_um, rel=0.02)
     # Size from the simulated gm/Id and compare the current density it gives
-    sized = table.at_gm_id(length, gm / current)
+    sized = table.at_gm_id(length, gm / current, vds=vds)
     print(f"gm/Id = {gm / current:.3f}: Vgs {sized.vgs:.4f} V, Id/W {sized.id_per_um:.4e} A/um")
     assert sized.id_per_um == pytest.approx(current / width, rel=0.02)
     assert sized.vgs == pytest.approx(vgs, rel=0.02)

@@ -5,7 +5,7 @@ import sys
 import time
 
 from hone import spec
-from hone.devices.sweep import DEVICES, LENGTHS_UM, VDS, VGS_STEP, characterise, default_jobs
+from hone.devices.sweep import DEVICES, LENGTHS_UM, VDS_VALUES, VGS_STEP, characterise, default_jobs
 from hone.ngspice import SimulationError
 
 
@@ -36,7 +36,10 @@ def add_command(subparsers):
     command.add_argument("--length", action="append", type=_positive_number,
                          help="gate length in um, repeatable (default: "
                               f"{', '.join(f'{length:g}' for length in LENGTHS_UM)})")
-    command.add_argument("--vds", type=_positive_number, default=VDS, help="|Vds| of the sweep in V")
+    command.add_argument("--vds", action="append", type=_positive_number,
+                         help="|Vds| of a sweep in V, repeatable (default: "
+                              f"{', '.join(f'{vds:g}' for vds in VDS_VALUES)}; values above the "
+                              "corner's VDD are left out)")
     command.add_argument("--vgs-step", type=_positive_number, default=VGS_STEP,
                          help="|Vgs| step of the sweep in V")
     command.add_argument("--design", default="designs/modulator.toml", help="design file")
@@ -56,8 +59,8 @@ def command_line(arguments):
         words += ["--device", name]
     for length in arguments.length or ():
         words += ["--length", f"{length:g}"]
-    if arguments.vds != VDS:
-        words += ["--vds", f"{arguments.vds:g}"]
+    for vds in arguments.vds or ():
+        words += ["--vds", f"{vds:g}"]
     if arguments.vgs_step != VGS_STEP:
         words += ["--vgs-step", f"{arguments.vgs_step:g}"]
     return " ".join(words)
@@ -77,14 +80,15 @@ def run_command(arguments):
         corners = [known[name] for name in dict.fromkeys(arguments.corner)]
     devices = tuple(dict.fromkeys(arguments.device)) if arguments.device else tuple(DEVICES)
     lengths = tuple(dict.fromkeys(arguments.length)) if arguments.length else LENGTHS_UM
+    drains = tuple(sorted(set(arguments.vds))) if arguments.vds else VDS_VALUES
     print(f"devices: {len(devices)} devices x {len(corners)} corners, {len(lengths)} lengths, "
-          f"|Vds| = {arguments.vds:g} V, {arguments.jobs} workers", flush=True)
+          f"|Vds| = {', '.join(f'{vds:g}' for vds in drains)} V, {arguments.jobs} workers", flush=True)
     started = time.monotonic()
     try:
         paths = characterise(corners, arguments.out, arguments.jobs, devices=devices, lengths_um=lengths,
-                             vds=arguments.vds, vgs_step=arguments.vgs_step, run_folder=arguments.runs,
+                             vds_values=drains, vgs_step=arguments.vgs_step, run_folder=arguments.runs,
                              command=command_line(arguments))
-    except SimulationError as error:
+    except (SimulationError, ValueError) as error:
         print(f"hone: error: {error}", file=sys.stderr)
         return 1
     print(f"devices: {len(paths)} tables in {time.monotonic() - started:.1f} s", flush=True)

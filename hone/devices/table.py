@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hone.devices.sweep import COLUMNS, DEVICES, table_path
+from hone.devices.sweep import COLUMNS, DEVICES, FORMAT, VDS, table_path
 
 
 class TableError(ValueError):
@@ -19,6 +19,7 @@ class OperatingPoint:
     """Figures of one bias point, per um of gate width where the name says so."""
 
     length_um: float
+    vds: float
     gm_id: float
     vgs: float
     id_per_um: float
@@ -49,7 +50,7 @@ _POSITIVE = ("id", "gm", "gds", "gmb")
 
 
 class _Curve:
-    """One length of a table, with its strong-inversion branch."""
+    """One length at one |Vds| of a table, with its strong-inversion branch."""
 
     def __init__(self, length_um, figures):
         self.length_um = length_um
@@ -89,97 +90,136 @@ class _Curve:
 
 
 class Table:
-    """The gm/Id table of one device at one corner."""
+    """The gm/Id table of one device at one corner, with one set of curves for each |Vds|."""
 
     def __init__(self, header, curves, path):
         self.header = header
         self.path = Path(path)
         self.device = header["device"]
         self.corner_name = header["corner"]["name"]
-        self.vds = float(header["vds"])
         self.width_um = float(header["width_um"])
-        self._curves = []
-        for curve in sorted(curves, key=lambda item: item["length_um"]):
+        self.vds_values = tuple(float(vds) for vds in _vds_list(header))
+        grouped = {vds: [] for vds in self.vds_values}
+        for curve in curves:
             figures = {}
             for name, (column, per_width) in _FIELDS.items():
                 values = np.array(curve[column], dtype=float)
                 figures[name] = values / self.width_um if per_width else values
-            self._curves.append(_Curve(float(curve["length_um"]), figures))
-        self.lengths_um = tuple(curve.length_um for curve in self._curves)
+            vds = float(curve["vds"]) if _format(header) == FORMAT else self.vds_values[0]
+            grouped[vds].append(_Curve(float(curve["length_um"]), figures))
+        self._curves = {vds: sorted(group, key=lambda item: item.length_um) for vds, group in grouped.items()}
+        self.lengths_um = tuple(curve.length_um for curve in self._curves[self.vds_values[0]])
 
-    def curve(self, length_um):
-        """Tabulated figures of one length as numpy arrays, with the strong-inversion branch."""
+    def curve(self, length_um, vds=VDS):
+        """Tabulated figures of one length and |Vds| as numpy arrays, with the strong-inversion branch."""
         if length_um not in self.lengths_um:
             raise ValueError(f"L = {length_um:g} um is not a tabulated length of {self.device} at "
                              f"{self.corner_name}")
-        curve = self._curves[self.lengths_um.index(length_um)]
+        if vds not in self.vds_values:
+            raise ValueError(f"|Vds| = {vds:g} V is not a tabulated |Vds| of {self.device} at "
+                             f"{self.corner_name}")
+        curve = self._curves[vds][self.lengths_um.index(length_um)]
         return dict(curve.figures, branch=curve.branch)
 
-    def _bracket(self, length_um):
-        """The tabulated curves around a length, each with its weight."""
+    def _vds_bracket(self, vds):
+        """The tabulated |Vds| values around a |Vds|, each with its weight."""
+        values = self.vds_values
+        if not (values[0] * (1 - 1e-9) <= vds <= values[-1] * (1 + 1e-9)):
+            raise ValueError(f"|Vds| = {vds:.7g} V is outside the swept range {values[0]:.7g} to "
+                             f"{values[-1]:.7g} V of {self.device} at {self.corner_name}")
+        for value in values:
+            if abs(vds - value) <= 1e-9 * value:
+                return [(value, 1.0)]
+        upper = int(np.searchsorted(values, vds))
+        weight = (vds - values[upper - 1]) / (values[upper] - values[upper - 1])
+        return [(values[upper - 1], 1.0 - weight), (values[upper], weight)]
+
+    def _length_bracket(self, curves, length_um):
         lengths = self.lengths_um
         if not (lengths[0] * (1 - 1e-9) <= length_um <= lengths[-1] * (1 + 1e-9)):
             raise ValueError(f"L = {length_um:.7g} um is outside the table lengths {lengths[0]:.7g} to "
                              f"{lengths[-1]:.7g} um of {self.device} at {self.corner_name}")
         for index, length in enumerate(lengths):
             if abs(length_um - length) <= 1e-9 * length:
-                return [(self._curves[index], 1.0)]
+                return [(curves[index], 1.0)]
         upper = int(np.searchsorted(lengths, length_um))
         weight = (length_um - lengths[upper - 1]) / (lengths[upper] - lengths[upper - 1])
-        return [(self._curves[upper - 1], 1.0 - weight), (self._curves[upper], weight)]
+        return [(curves[upper - 1], 1.0 - weight), (curves[upper], weight)]
 
-    def gm_id_range(self, length_um):
-        """The reachable gm/Id at a length, lowest first."""
-        pairs = self._bracket(length_um)
+    def _bracket(self, length_um, vds):
+        """The tabulated curves around a length and |Vds|, each with its weight.
+
+        The weight of a curve is its length weight times its |Vds| weight, so the blend is the
+        interpolation in length at each bracketing |Vds| followed by the one in |Vds|.
+        """
+        pairs = []
+        for value, vds_weight in self._vds_bracket(vds):
+            for curve, weight in self._length_bracket(self._curves[value], length_um):
+                pairs.append((curve, vds_weight * weight))
+        return pairs
+
+    def gm_id_range(self, length_um, vds=VDS):
+        """The reachable gm/Id at a length and |Vds|, lowest first."""
+        pairs = self._bracket(length_um, vds)
         return (max(curve.gm_id_range[0] for curve, _ in pairs),
                 min(curve.gm_id_range[1] for curve, _ in pairs))
 
-    def vgs_range(self, length_um):
-        pairs = self._bracket(length_um)
+    def vgs_range(self, length_um, vds=VDS):
+        pairs = self._bracket(length_um, vds)
         return (max(curve.vgs_range[0] for curve, _ in pairs),
                 min(curve.vgs_range[1] for curve, _ in pairs))
 
-    def id_per_um_range(self, length_um):
-        pairs = self._bracket(length_um)
+    def id_per_um_range(self, length_um, vds=VDS):
+        pairs = self._bracket(length_um, vds)
         return (max(curve.id_per_um_range[0] for curve, _ in pairs),
                 min(curve.id_per_um_range[1] for curve, _ in pairs))
 
-    def _blend(self, length_um, pairs, method, position):
+    def _where(self, length_um, vds):
+        return f"of {self.device} at {self.corner_name}, L = {length_um:.7g} um, |Vds| = {vds:.7g} V"
+
+    def _blend(self, length_um, vds, method, position):
         result = dict.fromkeys(_FIELDS, 0.0)
-        for curve, weight in pairs:
+        for curve, weight in self._bracket(length_um, vds):
             for name, value in getattr(curve, method)(position).items():
                 result[name] += weight * value
-        return OperatingPoint(length_um=length_um, **result)
+        return OperatingPoint(length_um=length_um, vds=vds, **result)
 
-    def at_gm_id(self, length_um, gm_id):
+    def at_gm_id(self, length_um, gm_id, vds=VDS):
         """Interpolated figures at a gm/Id on the strong-inversion side of the gm/Id peak.
 
-        Where the curve has a local hump of gm/Id (the kit's pfet has one in moderate inversion),
-        a gm/Id inside the hump maps to its crossing at the highest Vgs.
+        Where a curve has a local hump of gm/Id (the kit's pfet has one in moderate inversion),
+        a gm/Id inside the hump maps to its crossing at the highest Vgs of that curve.
         """
-        low, high = self.gm_id_range(length_um)
+        low, high = self.gm_id_range(length_um, vds)
         if not low <= gm_id <= high:
             raise ValueError(f"gm/Id = {gm_id:.7g} 1/V is outside the reachable range {low:.7g} to "
-                             f"{high:.7g} 1/V of {self.device} at {self.corner_name}, "
-                             f"L = {length_um:.7g} um")
-        return self._blend(length_um, self._bracket(length_um), "at_gm_id", gm_id)
+                             f"{high:.7g} 1/V {self._where(length_um, vds)}")
+        return self._blend(length_um, vds, "at_gm_id", gm_id)
 
-    def at_vgs(self, length_um, vgs):
+    def at_vgs(self, length_um, vgs, vds=VDS):
         """Interpolated figures at a gate-source voltage magnitude."""
-        low, high = self.vgs_range(length_um)
+        low, high = self.vgs_range(length_um, vds)
         if not low <= vgs <= high:
             raise ValueError(f"Vgs = {vgs:.7g} V is outside the swept range {low:.7g} to {high:.7g} V "
-                             f"of {self.device} at {self.corner_name}, L = {length_um:.7g} um")
-        return self._blend(length_um, self._bracket(length_um), "at_vgs", vgs)
+                             f"{self._where(length_um, vds)}")
+        return self._blend(length_um, vds, "at_vgs", vgs)
 
-    def at_id_per_um(self, length_um, id_per_um):
+    def at_id_per_um(self, length_um, id_per_um, vds=VDS):
         """Interpolated figures at a drain current density in A/um."""
-        low, high = self.id_per_um_range(length_um)
+        low, high = self.id_per_um_range(length_um, vds)
         if not low <= id_per_um <= high:
             raise ValueError(f"Id/W = {id_per_um:.7g} A/um is outside the swept range {low:.7g} to "
-                             f"{high:.7g} A/um of {self.device} at {self.corner_name}, "
-                             f"L = {length_um:.7g} um")
-        return self._blend(length_um, self._bracket(length_um), "at_id_per_um", id_per_um)
+                             f"{high:.7g} A/um {self._where(length_um, vds)}")
+        return self._blend(length_um, vds, "at_id_per_um", id_per_um)
+
+
+def _vds_list(header):
+    """The swept |Vds| values of a header; a format 1 table holds one."""
+    return header["vds"] if _format(header) == FORMAT else [header["vds"]]
+
+
+def _format(header):
+    return header.get("format", 1)
 
 
 def _device_type(device):
@@ -197,25 +237,39 @@ def _check(path, data, device, corner_name):
     for key in ("generator", "device", "corner", "vds", "width_um"):
         if key not in header:
             raise TableError(f"{path}: header has no {key}")
+    version = _format(header)
+    if version not in (1, FORMAT) or isinstance(version, bool):
+        raise TableError(f"{path}: table format {version!r} is not 1 or {FORMAT}; run hone devices again")
     if header["device"] != DEVICES[device]:
         raise TableError(f"{path}: table of {header['device']}, expected {DEVICES[device]}")
     if not isinstance(header["corner"], dict) or header["corner"].get("name") != corner_name:
         raise TableError(f"{path}: table is not of corner {corner_name}")
-    for key in ("vds", "width_um"):
-        if not isinstance(header[key], (int, float)) or not header[key] > 0:
-            raise TableError(f"{path}: header {key} must be a positive number")
+    if not _positive(header["width_um"]):
+        raise TableError(f"{path}: header width_um must be a positive number")
+    if version == 1 and not _positive(header["vds"]):
+        raise TableError(f"{path}: header vds of a format 1 table must be a positive number")
+    vds_values = _vds_list(header)
+    if not isinstance(vds_values, list) or not vds_values or not all(_positive(vds) for vds in vds_values):
+        raise TableError(f"{path}: header vds must be a list of positive numbers")
+    if any(second <= first for first, second in zip(vds_values[:-1], vds_values[1:])):
+        raise TableError(f"{path}: header vds does not rise")
     curves = data.get("curves")
     if not isinstance(curves, list) or not curves:
         raise TableError(f"{path}: no curves")
-    lengths = []
+    lengths = {vds: [] for vds in vds_values}
     for number, curve in enumerate(curves):
         where = f"{path}: curve {number}"
         if not isinstance(curve, dict):
             raise TableError(f"{where} is not a table")
         length = curve.get("length_um")
-        if not isinstance(length, (int, float)) or not length > 0:
+        if not _positive(length):
             raise TableError(f"{where}: length_um must be a positive number")
-        lengths.append(length)
+        vds = curve.get("vds") if version == FORMAT else vds_values[0]
+        if vds is None:
+            raise TableError(f"{where} (L = {length:g} um): no vds")
+        if not _positive(vds) or vds not in lengths:
+            raise TableError(f"{where} (L = {length:g} um): vds {vds!r} is not one of the header vds")
+        lengths[vds].append(length)
         sizes = set()
         for column in COLUMNS:
             values = curve.get(column)
@@ -235,8 +289,16 @@ def _check(path, data, device, corner_name):
         for column in _POSITIVE:
             if min(curve[column]) <= 0:
                 raise TableError(f"{where} (L = {length:g} um): {column} is not positive")
-    if len(set(lengths)) != len(lengths):
-        raise TableError(f"{path}: a length is tabulated twice")
+    first = vds_values[0]
+    for vds, tabulated in lengths.items():
+        if len(set(tabulated)) != len(tabulated):
+            raise TableError(f"{path}: a length is tabulated twice at |Vds| = {vds:g} V")
+        if set(tabulated) != set(lengths[first]):
+            raise TableError(f"{path}: lengths at |Vds| = {vds:g} V differ from those at {first:g} V")
+
+
+def _positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
 
 
 def load_table(folder, device, corner_name):

@@ -1,5 +1,6 @@
 """Cell netlists from jinja2 templates."""
 
+import sys
 import tomllib
 from pathlib import Path
 
@@ -37,6 +38,22 @@ def render(cell, sizes):
         return template.render(**sizes[cell])
     except jinja2.UndefinedError as error:
         raise NetlistError(f"sizes of {cell}: {error}") from error
+
+
+def add_command(subparsers):
+    command = subparsers.add_parser("netlist", help="render the cell netlists from the sizes")
+    command.add_argument("--sizes", default="designs/modulator/sizes.toml", help="sizes file")
+    command.add_argument("--out", default="build/netlist", help="folder of the netlists")
+    command.set_defaults(run=run_command)
+
+
+def run_command(arguments):
+    try:
+        write(arguments.sizes, arguments.out)
+    except NetlistError as error:
+        print(f"hone: error: {error}", file=sys.stderr)
+        return 2
+    return 0
 
 
 def write(sizes_path, out_folder, cells=CELLS):

@@ -1,0 +1,42 @@
+# HONE: second-order delta-sigma modulator on SKY130
+
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+HONE = $(PYTHON) -m hone
+DESIGN ?= designs/modulator.toml
+SIZES = designs/modulator/sizes.toml
+SIGNOFF = signoff/modulator.toml
+
+.PHONY: all build devices size netlist layout signoff pending test clean
+
+# Build what exists and sign it off
+all: build signoff
+
+build: netlist layout
+
+devices:
+	$(HONE) devices --out build/devices
+
+# Rewrite the committed sizes from the budgets
+size: devices
+	$(HONE) size --design $(DESIGN) --devices build/devices --out $(SIZES)
+
+netlist:
+	$(HONE) netlist --sizes $(SIZES) --out build/netlist
+
+layout: netlist
+	$(HONE) layout --sizes $(SIZES) --out build
+
+signoff:
+	signoff run $(SIGNOFF)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v -e '^#' -e '^[[:space:]]*$$' signoff/pending
+
+# Run the tests, build every netlist and layout, sign off and list what is open
+test: build
+	$(PYTHON) -m pytest -v tests
+	@status=0; signoff run $(SIGNOFF) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

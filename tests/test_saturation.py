@@ -1,0 +1,76 @@
+"""Saturation margins of the OTA signal path over the corners."""
+
+import math
+
+import pytest
+
+from hone import netlist, spec
+from hone.checks import saturation
+
+DESIGN = "designs/modulator.toml"
+LIMITS = "signoff/modulator.limits.toml"
+SIZES = "designs/modulator/sizes.toml"
+
+
+def _values(margin_by_device):
+    values = {}
+    for device, margin in margin_by_device.items():
+        values[f"{device.lower()}_vds"] = -(0.2 + margin)
+        values[f"{device.lower()}_vdsat"] = -0.2
+    return values
+
+
+def test_margin_just_below_the_limit_fails():
+    found = saturation.margins(_values({"MPT": 0.049, "MP1": 0.3}), devices=("MPT", "MP1"))
+    assert [item.device for item in saturation.judge(found)] == ["MPT"]
+
+
+def test_margin_just_above_the_limit_passes():
+    found = saturation.margins(_values({"MPT": 0.051, "MP1": 0.3}), devices=("MPT", "MP1"))
+    assert saturation.judge(found) == []
+
+
+@pytest.mark.parametrize("order", [("MN1", "MN2"), ("MN2", "MN1")])
+def test_worst_device_in_either_order(order):
+    values = _values({"MN1": 0.08, "MN2": 0.06})
+    worst = saturation.worst(saturation.margins(values, devices=order))
+    assert worst.device == "MN2"
+    assert worst.margin == pytest.approx(0.06)
+
+
+def test_missing_device_fails():
+    with pytest.raises(saturation.SaturationError, match="mn2_vds"):
+        saturation.margins(_values({"MN1": 0.1}), devices=("MN1", "MN2"))
+
+
+def test_garbled_value_fails():
+    values = _values({"MN1": 0.1})
+    values["mn1_vdsat"] = math.nan
+    with pytest.raises(saturation.SaturationError, match="not a finite number"):
+        saturation.margins(values, devices=("MN1",))
+
+
+def test_no_device_fails():
+    with pytest.raises(saturation.SaturationError, match="no device"):
+        saturation.margins({}, devices=())
+
+
+@pytest.fixture(scope="module")
+def built_netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    return netlist.write(SIZES, folder)[0]
+
+
+def _corners():
+    design, limits = spec.load_design(DESIGN), spec.load_limits(LIMITS)
+    return {corner.name: corner for corner in spec.corners(design, limits)}
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold", "ss_cold"])
+def test_signal_path_saturated(name, built_netlist, tmp_path):
+    found = saturation.run(_corners()[name], built_netlist, tmp_path)
+    for item in found:
+        print(f"{name}: {item.device} |Vds| {abs(item.vds):.3f} V, vdsat {abs(item.vdsat):.3f} V, "
+              f"margin {item.margin * 1e3:.0f} mV")
+    failing = saturation.judge(found)
+    assert not failing, ", ".join(f"{item.device} {item.margin * 1e3:.0f} mV" for item in failing)
