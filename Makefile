@@ -6,7 +6,7 @@ DESIGN ?= designs/modulator.toml
 SIZES = designs/modulator/sizes.toml
 SIGNOFF = signoff/modulator.toml
 
-.PHONY: all build devices size netlist layout signoff pending test clean
+.PHONY: all build devices size netlist layout check-guard-ring signoff pending test clean
 
 # Build what exists and sign it off
 all: build signoff
@@ -26,6 +26,10 @@ netlist:
 layout: netlist
 	$(HONE) layout --sizes $(SIZES) --out build
 
+# Check the p+ ring around the OTA input pair
+check-guard-ring:
+	$(HONE) check guard-ring build/gds/dsm_ota.gds --cell dsm_ota
+
 signoff:
 	signoff run $(SIGNOFF)
 
@@ -34,7 +38,7 @@ pending:
 	@grep -v -e '^#' -e '^[[:space:]]*$$' signoff/pending
 
 # Run the tests, build every netlist and layout, sign off and list what is open
-test: build
+test: devices build
 	$(PYTHON) -m pytest -v tests
 	@status=0; signoff run $(SIGNOFF) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 

@@ -48,6 +48,7 @@ echo "current_ua = $&current_ua"
 * loop gain
 ac dec 40 1e3 1e10
 let loop = -(v(returnp) - v(returnn))/(v(inp) - v(inn))
+let open = (v(outp) - v(outn))/(v(inp) - v(inn))
 let loopdb = db(loop)
 let loopphase = cph(loop)*180/pi
 meas ac loop_ugf when loopdb=0
@@ -58,9 +59,14 @@ echo "loop_ugf_mhz = $&loop_ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 
 * open-loop DC gain against differential output, from a fine input sweep
+* Span the sweep from the low-frequency loop gain so few points lie in hard saturation, where every
+* point of ngspice's DC sweep falls back on gmin stepping.
+let span = 2.5/mag(open[0])
+let start = -span
+let step = span/200
 alter vfeedback dc=0
 option reltol=1e-6 vntol=1e-10 abstol=1e-13
-dc vdifference -5m 5m 5u
+dc vdifference $&start $&span $&step
 let outputs = v(outp) - v(outn)
 let gain = deriv(outputs)
 meas dc input_zero when outputs=0

@@ -1,0 +1,121 @@
+Design review findings
+======================
+
+This table follows the twelve findings of the design review of the architecture, and the cases of the
+second review of the plan, through the project. For each it gives the failing case, its severity, the fix
+and the test or run that covers it. Where the part that the finding bears on is not built yet, the table
+names that part and says that no test covers the finding yet.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The SNDR row is a lottery over its gated frames: one 2048-point frame of the ideal loop scatters by
+       1.6 to 1.7 dB around 59.1 dB, so all eleven planned frames pass in about 3 % of designs.
+     - serious
+     - The SNDR row is gated at the three corners only; mismatch runs of SNDR move to the
+       characterisation; the loop study picks the NTF for the best mean.
+     - Not covered yet. The loop study and its spread of the 2048-point figure come with the loop stage
+       (hone loop). The row stands on the pending list as modulator:spec:sndr.
+   * - 2
+     - The PMOS input pair has no bias point at VCM: with its gate at 0.9 V the tail has no headroom.
+     - serious
+     - The OTA input sits at VCMI = 0.3 V. The sizing widens the input pair until the tail keeps its
+       margin at ss, -40 C, 1.62 V.
+     - tests/test_saturation.py::test_signal_path_saturated runs the operating point of the built netlist
+       at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V and fails unless the tail and every device of the
+       signal path keep 50 mV of saturation margin.
+   * - 3
+     - The summing node settles at the reference common mode, not at VCM.
+     - serious
+     - VCM is both the input and the reference common mode.
+     - Not covered yet. The charge balance of the summing node comes with the integrators
+       (dsm_integrator1, dsm_integrator2), which are not built.
+   * - 4
+     - The settling budget left out the charge kick and slewing, so a 60 uA tail misses the window.
+     - serious
+     - The first OTA gets a tail of 150 uA from the transient of the largest step. hone size records the
+       slew rate and the linear settling time against the 18 ns window.
+     - tests/test_sizing.py::test_settling_by_hand checks the settling estimate by hand. The settling row
+       itself comes with the integrators and their settle bench; no test covers it yet.
+   * - 5
+     - The optimiser would leave settling exactly at the limit before layout.
+     - serious
+     - The optimiser works to guard bands and extracts the best trial before committing it.
+     - Not covered yet: hone optimise is not written. The sizing of this part guards the OTA rows
+       (UGF times 1.3, swing times 1.1), and signoff judges those rows after extraction.
+   * - 6
+     - The OTA noise source of the SNDR bench is far too small, by 1/32 for flicker and about 1/360 for
+       thermal noise.
+     - serious
+     - Thermal noise uses the closed-loop aliased variance, flicker noise OSR times its in-band variance.
+     - Not covered yet. The noise sources come with the sizing of the integrators (hone:sizing:noise_sources).
+   * - 7
+     - CI would overrun 60 minutes on 2 cores with sixteen SNDR-length runs.
+     - serious
+     - The SNDR Monte Carlo leaves CI; the SNDR bench keeps its step at 1 ns or more.
+     - .ci/run prints its wall time. The SNDR-length benches are not written yet, so the finding's runs are
+       not covered yet.
+   * - 8
+     - Slow and cold at low supply stops the mid-rail switches and the tail.
+     - serious
+     - ss, -40 C, 1.62 V is a sizing corner.
+     - The OTA part is covered by tests/test_saturation.py at that corner (see finding 2). The switches
+       are not built, so their part is not covered yet (hone:corners:crossings).
+   * - 9
+     - The comparator bench measures nothing for one polarity, because the SR latch powers up in an
+       arbitrary state.
+     - serious
+     - The bench first drives the opposite decision.
+     - Not covered yet. The comparator and its bench are not built (hone:cell:dsm_comparator).
+   * - 10
+     - The locked pending list could not cover a fault whose row still fails.
+     - serious (flow)
+     - The locked list allows modulator:faults:NAME beside hone:fault:NAME.
+     - signoff's lock check in every run of make test compares signoff/pending with the locked list.
+   * - 11
+     - The first coefficients broke the swing row: the second integrator peaks at 80 % of the swing at
+       ss_hot.
+     - minor
+     - a1 of about 0.16 and a2 of about 0.5, scaled to 60 % of the swing.
+     - Not covered yet. Range scaling comes with the loop stage (hone:loop:range_scaling).
+   * - 12
+     - The zero-gain stretch row cannot resolve its figure from one frame each.
+     - minor
+     - The row stays a stretch row; the characterisation averages frames.
+     - Not covered yet. The zeros bench comes with the assembled modulator.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Rule for the part
+     - State
+   * - 1
+     - The swing bench judges integrator 2 against the linear swing of integrator 1's OTA, so a smaller
+       second OTA can pass at 63 % while it stands at 77 % of its own swing.
+     - The second integrator's OTA is its own cell with its own sizes. The swing bench sweeps both OTAs
+       at each corner, divides each integrator's peak by the linear swing of its own OTA and reports the
+       larger ratio.
+     - Not built yet. The rule stands in the reason of modulator:spec:integrator_swing on the pending list.
+   * - 2
+     - The comparator mismatch bench applies 1 mV around zero, so an ordinary offset of a few mV stops the
+       measured decision and voids the sample.
+     - In each sample the bench first finds the comparator's threshold, then applies 1 mV above and below
+       it, each from the opposite decision, and fails the sample if either output edge is missing.
+     - Not built yet. The rule stands in the reason of modulator:spec:comparator_delay_mismatch on the
+       pending list.

@@ -1,0 +1,22 @@
+* Ideal stand-in for dsm_ota, to check the OTA bench against hand figures
+* Differential gain gm*ro = 1000 that saturates as tanh with 1 mV at the input, output pole ro*C with
+* the bench load, a second pole of 1 GHz, outputs resting at 0.8 V, CMFB moving both outputs down,
+* and 300 uA from VDDA at 1.8 V.
+.subckt dsm_ota INP INN OUTP OUTN CMFB IBIAS VDDA VSS
+.param gm=1m ro=1meg vsat=1m pole=1g
+bshape shaped VSS v='vsat*tanh(v(INP, INN)/vsat)'
+rpole shaped delayed 1k
+cpole delayed VSS {1/(2*3.14159265358979*pole*1k)}
+gp VSS OUTP delayed VSS {gm/2}
+gn OUTN VSS delayed VSS {gm/2}
+rp OUTP rest {ro}
+rn OUTN rest {ro}
+vrest rest VSS 0.8
+gcp OUTP VSS CMFB VSS 1u
+gcn OUTN VSS CMFB VSS 1u
+vcmfbrest cmfbrest VSS 0.7
+gcrp VSS OUTP cmfbrest VSS 1u
+gcrn VSS OUTN cmfbrest VSS 1u
+rsupply VDDA VSS 6k
+ribias IBIAS VSS 75k
+.ends dsm_ota
