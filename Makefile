@@ -1,7 +1,9 @@
 # HONE: second-order delta-sigma modulator on SKY130
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV_PYTHON = .venv/bin/python
+PYTHON ?= $(VENV_PYTHON)
 HONE = $(PYTHON) -m hone
+ENVIRONMENT = $(filter $(VENV_PYTHON),$(PYTHON))
 DESIGN ?= designs/modulator.toml
 SIZES = designs/modulator/sizes.toml
 SIGNOFF = signoff/modulator.toml
@@ -13,21 +15,26 @@ all: build signoff
 
 build: netlist layout
 
-devices:
+# Create the virtual environment on first use
+$(VENV_PYTHON):
+	python3 -m venv .venv
+	$(VENV_PYTHON) -m pip install -q -e ".[test]"
+
+devices: $(ENVIRONMENT)
 	$(HONE) devices --out build/devices
 
 # Rewrite the committed sizes from the budgets
 size: devices
 	$(HONE) size --design $(DESIGN) --devices build/devices --out $(SIZES)
 
-netlist:
+netlist: $(ENVIRONMENT)
 	$(HONE) netlist --sizes $(SIZES) --out build/netlist
 
 layout: netlist
 	$(HONE) layout --sizes $(SIZES) --out build
 
 # Check the p+ ring around the OTA input pair
-check-guard-ring:
+check-guard-ring: $(ENVIRONMENT)
 	$(HONE) check guard-ring build/gds/dsm_ota.gds --cell dsm_ota
 
 signoff:

@@ -1,10 +1,4 @@
 * dsm_ota bench: DC gain, loop gain, linear swing and current
-* The OTA drives 0.6 pF on each output, the load of the first integrator, and its inputs take 0.83 of the
-* differential output back through ideal sources, the integrator's feedback factor. The loop gain is broken
-* at the OTA inputs, which the ideal sources drive with zero impedance, so voltage injection gives it exactly.
-* The common-mode loop on CMFB and the feedback are ideal and live only in this bench. The common-mode loop
-* has a low gain, which keeps ngspice's DC sweep converging, and is centred on the value it finds at the
-* first operating point, so the output common mode stays at VCM.
 
 .param vcm=0.8 vcmi=0.3 beta=0.83 cload=0.6p
 .param cm_gain=2
@@ -16,21 +10,23 @@ ibias nbias ibias 10u
 
 xdut inp inn outp outn cmfb ibias vdda vss dsm_ota
 
-* ideal common-mode loop on the CMFB input, centred at its start value
+* Ideal common-mode loop on CMFB, bench only. Keep its gain low, which keeps the DC sweep converging,
+* and centre it on the value of the first operating point, so the output common mode stays at VCM.
 vcmstart cmstart 0 dc 0.7
 ecm cmfb 0 vol='v(cmstart) + cm_gain*((v(outp)+v(outn))/2 - vcm)'
 
-* loads
+* first integrator's load
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 
-* feedback of beta, or an open loop driven by a differential input
+* Ideal feedback of the integrator's factor beta, or an open loop driven by a differential input
 vfeedback feedback 0 dc 1
 vdifference difference 0 dc 0
 efeedbackp returnp 0 vol='vcmi + v(difference)/2 - v(feedback)*beta*(v(outp) - v(outn))/2'
 efeedbackn returnn 0 vol='vcmi - v(difference)/2 + v(feedback)*beta*(v(outp) - v(outn))/2'
 
-* loop-break probes
+* Break the loop at the OTA inputs. The ideal sources drive them with zero impedance, so voltage
+* injection gives the loop gain exactly.
 vprobep inp returnp dc 0 ac 0.5
 vproben inn returnn dc 0 ac -0.5
 
@@ -59,7 +55,7 @@ echo "loop_ugf_mhz = $&loop_ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 
 * open-loop DC gain against differential output, from a fine input sweep
-* Span the sweep from the low-frequency loop gain so few points lie in hard saturation, where every
+* Span the sweep from the low-frequency open-loop gain so few points lie in hard saturation, where every
 * point of ngspice's DC sweep falls back on gmin stepping.
 let span = 2.5/mag(open[0])
 let start = -span

@@ -45,7 +45,7 @@ Findings of the design review
      - serious
      - The first OTA gets a tail of 150 uA from the transient of the largest step. hone size records the
        slew rate and the linear settling time against the 18 ns window.
-     - tests/test_sizing.py::test_settling_by_hand checks the settling estimate by hand. The settling row
+     - tests/test_sizing.py::test_settling_against_hand_figures compares the settling estimate with a hand calculation. The settling row
        itself comes with the integrators and their settle bench; no test covers it yet.
    * - 5
      - The optimiser would leave settling exactly at the limit before layout.

@@ -65,7 +65,7 @@ def test_fingers_split_evenly_on_the_grid(width, fingers):
     assert abs(finger * 100 - round(finger * 100)) < 1e-6
 
 
-def test_headroom_by_hand():
+def test_headroom_against_hand_figures():
     design, _ = _corners()
     room = ota.headroom(design, ota.Budget())
     # 0.75 V x 1.1 is 0.4125 V a side: 1.62 - 1.2125 for the PMOS pair, 0.8 - 0.4125 for the NMOS pair
@@ -75,7 +75,7 @@ def test_headroom_by_hand():
     assert room["nmos_cascode_vdsat_v"] == pytest.approx((0.3875 - 0.15) / 2 - 0.025)
 
 
-def test_settling_by_hand():
+def test_settling_against_hand_figures():
     budget = ota.Budget()
     figures = ota.settling(150e6, budget)
     # 75 uA into 0.6 pF is 125 V/us; ln(2000) time constants of 1.06 ns

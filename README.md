@@ -16,10 +16,10 @@ sign-off command `signoff`. HONE does not install `signoff`; the project needs i
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists and layouts of every cell and runs `signoff run signoff/modulator.toml` |
-| `make test` | the same with the tests first, then prints the open items of signoff/pending |
+| `make test` | builds the device tables, netlists and layouts, runs the tests and signoff, then prints the open items of signoff/pending |
 
-`.ci/run` creates the virtual environment `.venv` inside the clone, installs HONE with its Python packages
-and runs `make test`. Run it once on a fresh machine, then use `make` and `make test`.
+On first use, both create the virtual environment `.venv` inside the clone and install HONE with its
+Python packages there. `.ci/run` also installs the Debian packages and is what CI runs.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on the pending list, so `make test` passes, but the design is not signed off.
@@ -66,7 +66,7 @@ output) with an ideal common-mode loop. The rows are the design's own budget in 
 | ota_swing | at least 0.75 V differential peak |
 | ota_current | at most 450 uA |
 
-The figures of the last sign-off run are in build/signoff/modulator/report.json and spec/table.md.
+The figures of the last sign-off run are in build/signoff/modulator/report.json and build/signoff/modulator/spec/table.md.
 
 ## Tests
 
