@@ -18,3 +18,17 @@ def deck(bench, corner, netlists, seed=1):
 def run(bench, corner, netlists, folder, seed=1):
     """Run one bench at one corner in its own folder and return its figures."""
     return ngspice.run(deck(bench, corner, netlists, seed), Path(folder), name=bench)
+
+
+def operating_point_deck(bench, corner, netlists, probes):
+    """A bench cut to its operating point, printing instance values of the device under test.
+
+    probes maps each printed name to (device, kind, value), as ("MP1", "pfet", "gm").
+    """
+    text = deck(bench, corner, netlists)
+    lines = [".control", "op"]
+    for name, (device, kind, value) in probes.items():
+        lines += [f"let {name} = @m.xdut.x{device.lower()}.msky130_fd_pr__{kind}_01v8[{value}]",
+                  f'echo "{name} = $&{name}"']
+    lines += [".endc", ".end"]
+    return text[:text.index(".control")] + "\n".join(lines) + "\n"

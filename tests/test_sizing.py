@@ -96,15 +96,9 @@ def test_sizes_file_missing_fails(tmp_path):
 
 
 def _operating_point(corner, netlist_path, folder):
-    text = benches.deck("ota", corner, [netlist_path])
-    lines = [".control", "op"]
-    for device, kind in SIGNAL.items():
-        for figure in ("gm", "gds", "gmbs"):
-            name = f"{device.lower()}_{figure}"
-            lines += [f"let {name} = @m.xdut.x{device.lower()}.msky130_fd_pr__{kind}_01v8[{figure}]",
-                      f'echo "{name} = $&{name}"']
-    lines += [".endc", ".end"]
-    return ngspice.run(text[:text.index(".control")] + "\n".join(lines) + "\n", folder, name="op")
+    probes = {f"{device.lower()}_{value}": (device, kind, value)
+              for device, kind in SIGNAL.items() for value in ("gm", "gds", "gmbs")}
+    return ngspice.run(benches.operating_point_deck("ota", corner, [netlist_path], probes), folder, name="op")
 
 
 def _gain(values):

@@ -55,15 +55,9 @@ def judge(found, limit=MARGIN_V):
 
 def deck(corner, netlist):
     """The OTA bench at its operating point, printing Vds and vdsat of the signal path."""
-    text = benches.deck("ota", corner, [netlist])
-    lines = [".control", "op"]
-    for device, kind in SIGNAL_PATH.items():
-        instance = f"@m.xdut.x{device.lower()}.msky130_fd_pr__{kind}_01v8"
-        for figure in ("vds", "vdsat"):
-            lines += [f"let {device.lower()}_{figure} = {instance}[{figure}]",
-                      f'echo "{device.lower()}_{figure} = $&{device.lower()}_{figure}"']
-    lines += [".endc", ".end"]
-    return text[:text.index(".control")] + "\n".join(lines) + "\n"
+    probes = {f"{device.lower()}_{value}": (device, kind, value)
+              for device, kind in SIGNAL_PATH.items() for value in ("vds", "vdsat")}
+    return benches.operating_point_deck("ota", corner, [netlist], probes)
 
 
 def run(corner, netlist, folder):

@@ -118,7 +118,7 @@ def loop_ugf(gm, budget, output_capacitance):
     return budget.feedback_factor * gm / (2 * math.pi * (budget.load_f + output_capacitance))
 
 
-def size(design, tables, budget, worst="ss_hot", typical="tt", cold="ss_cold"):
+def size(design, tables, budget, worst="ss_hot", cold="ss_cold"):
     """Size every device of dsm_ota from the budget and the gm/Id tables.
 
     tables maps (device, corner) to a device table. worst is the corner whose gm/Id and vdsat bind,
