@@ -16,7 +16,10 @@ DESIGN_TABLES = {
     "modulator": ("kit", "order", "topology", "osr", "sample_rate_hz", "full_scale_v"),
     "supply": ("vdda_v", "vdda_min_v", "vdda_max_v"),
     "bias": ("vcm_v", "vcmi_v", "ibias_a"),
+    "loop": ("zero_share", "feedback_ratio", "ota1_swing_v", "ota2_swing_v", "peak_share", "cs1_f"),
 }
+# Zeros beyond sqrt(3) times the optimum would leave the signal band
+ZERO_SHARE_MAX = math.sqrt(3)
 CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 CORNER_REQUIRED = ("name", "process", "vdd", "temp")
 
@@ -35,6 +38,23 @@ class SpecError(Exception):
 
 
 @dataclass(frozen=True)
+class LoopPlan:
+    """NTF choice and range-scaling targets of the loop filter.
+
+    zero_share places the NTF zeros at that share of omega_B/sqrt(3), feedback_ratio is b/a1 of the
+    Boser-Wooley loop, and range scaling holds each integrator's settled peak at peak_share of the
+    linear swing of its own OTA. cs1_f is the planned sampling capacitor of integrator 1 per side.
+    """
+
+    zero_share: float
+    feedback_ratio: float
+    ota1_swing_v: float
+    ota2_swing_v: float
+    peak_share: float
+    cs1_f: float
+
+
+@dataclass(frozen=True)
 class Design:
     """The modulator that HONE is asked to build."""
 
@@ -50,6 +70,7 @@ class Design:
     vcm_v: float
     vcmi_v: float
     ibias_a: float
+    loop: LoopPlan
     sizing_corners: tuple
     path: str = field(default="", compare=False)
 
@@ -215,7 +236,7 @@ def load_design(path):
         for key in keys:
             if key not in table:
                 raise SpecError(path, f"{name}.{key}", "missing")
-    modulator, supply, bias = data["modulator"], data["supply"], data["bias"]
+    modulator, supply, bias, loop = data["modulator"], data["supply"], data["bias"], data["loop"]
 
     # Read values
     kit = _string(path, "modulator.kit", modulator["kit"])
@@ -230,6 +251,7 @@ def load_design(path):
     vcm_v = _number(path, "bias.vcm_v", bias["vcm_v"])
     vcmi_v = _number(path, "bias.vcmi_v", bias["vcmi_v"])
     ibias_a = _number(path, "bias.ibias_a", bias["ibias_a"])
+    plan = {key: _number(path, f"loop.{key}", loop[key]) for key in DESIGN_TABLES["loop"]}
     sizing_corners = _corners(path, data.get("sizing_corner", []), "sizing_corner", strict=True)
 
     # Check the loop
@@ -270,8 +292,25 @@ def load_design(path):
     if ibias_a <= 0:
         raise SpecError(path, "bias.ibias_a", f"must be positive, not {ibias_a:g}")
 
+    # Check the loop plan
+    if not 0 <= plan["zero_share"] < ZERO_SHARE_MAX:
+        raise SpecError(path, "loop.zero_share",
+                        f"{plan['zero_share']:g} must lie from 0 up to sqrt(3), where the zeros "
+                        "would reach the band edge")
+    if plan["feedback_ratio"] <= 0:
+        raise SpecError(path, "loop.feedback_ratio", f"must be positive, not {plan['feedback_ratio']:g}")
+    for key in ("ota1_swing_v", "ota2_swing_v"):
+        if not 0 < plan[key] <= 2 * vdda_min_v:
+            raise SpecError(path, f"loop.{key}",
+                            f"{plan[key]:g} V must be positive and at most twice vdda_min_v, "
+                            f"{2 * vdda_min_v:g} V differential peak")
+    if not 0 < plan["peak_share"] <= 1:
+        raise SpecError(path, "loop.peak_share", f"{plan['peak_share']:g} must lie above 0 and at most 1")
+    if plan["cs1_f"] <= 0:
+        raise SpecError(path, "loop.cs1_f", f"must be positive, not {plan['cs1_f']:g}")
+
     return Design(kit, order, topology, osr, sample_rate_hz, full_scale_v, vdda_v, vdda_min_v,
-                  vdda_max_v, vcm_v, vcmi_v, ibias_a, sizing_corners, str(path))
+                  vdda_max_v, vcm_v, vcmi_v, ibias_a, LoopPlan(**plan), sizing_corners, str(path))
 
 
 def _spec(path, number, entry, corner_names):

@@ -92,6 +92,9 @@ def test_design_loads():
     assert design.ibias_a == pytest.approx(10e-6)
     assert (design.vdda_min_v, design.vdda_v, design.vdda_max_v) == pytest.approx((1.62, 1.8, 1.98))
     assert design.sizing_corners == (Corner("ss_cold", "ss", 1.62, -40.0),)
+    assert design.loop == spec.LoopPlan(zero_share=design.loop.zero_share,
+                                         feedback_ratio=design.loop.feedback_ratio, ota1_swing_v=0.75,
+                                         ota2_swing_v=0.75, peak_share=0.6, cs1_f=400e-15)
 
 
 def test_limits_load():
@@ -234,6 +237,23 @@ EDGES = [
     ("corner vdd of 0", {"vdd": "0.0"}, "sizing_corner[1].vdd"),
     ("corner temp as string", {"temp": '"cold"'}, "sizing_corner[1].temp"),
     ("corner name as integer", {"name": "1"}, "sizing_corner[1].name"),
+    ("zero share of 0", {"zero_share": "0.0"}, None),
+    ("zero share below 0", {"zero_share": "-0.001"}, "loop.zero_share"),
+    ("zero share just below sqrt(3)", {"zero_share": "1.732"}, None),
+    ("zero share at sqrt(3)", {"zero_share": "1.7320508075688772"}, "loop.zero_share"),
+    ("zero share true", {"zero_share": "true"}, "loop.zero_share"),
+    ("feedback ratio of 1e-9", {"feedback_ratio": "1e-9"}, None),
+    ("feedback ratio of 0", {"feedback_ratio": "0.0"}, "loop.feedback_ratio"),
+    ("integer feedback ratio", {"feedback_ratio": "2"}, None),
+    ("OTA 1 swing at twice vdda_min", {"ota1_swing_v": "3.24"}, None),
+    ("OTA 1 swing past twice vdda_min", {"ota1_swing_v": "3.2401"}, "loop.ota1_swing_v"),
+    ("OTA 2 swing of 0", {"ota2_swing_v": "0.0"}, "loop.ota2_swing_v"),
+    ("OTA 2 swing past twice vdda_min", {"ota2_swing_v": "3.2401"}, "loop.ota2_swing_v"),
+    ("peak share of 1", {"peak_share": "1.0"}, None),
+    ("peak share past 1", {"peak_share": "1.0001"}, "loop.peak_share"),
+    ("peak share of 0", {"peak_share": "0.0"}, "loop.peak_share"),
+    ("CS1 of 0", {"cs1_f": "0.0"}, "loop.cs1_f"),
+    ("CS1 as string", {"cs1_f": '"400f"'}, "loop.cs1_f"),
 ]
 
 
@@ -270,6 +290,27 @@ def test_bad_corner_keys(extra, field, tmp_path):
     with pytest.raises(spec.SpecError) as caught:
         spec.load_design(path)
     assert caught.value.field == field
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ("[loop]\n", "[filter]\n", "filter"),
+    ("cs1_f = 400e-15\n", "", "loop.cs1_f"),
+    ("cs1_f = 400e-15\n", "cs1_f = 400e-15\nci1_f = 2.5e-12\n", "loop.ci1_f"),
+], ids=["no loop table", "missing loop key", "unknown loop key"])
+def test_bad_loop_table(old, new, field, tmp_path):
+    text = DESIGN.read_text()
+    assert old in text
+    with pytest.raises(spec.SpecError) as caught:
+        spec.load_design(edited(text.replace(old, new), tmp_path))
+    assert caught.value.field == field
+
+
+def test_missing_loop_table(tmp_path):
+    text = DESIGN.read_text()
+    start, end = text.index("[loop]\n"), text.index("cs1_f = 400e-15\n") + len("cs1_f = 400e-15\n")
+    with pytest.raises(spec.SpecError) as caught:
+        spec.load_design(edited(text[:start] + text[end:], tmp_path))
+    assert (caught.value.field, caught.value.message) == ("loop", "missing table")
 
 
 def test_corner_missing_field(tmp_path):
