@@ -1,0 +1,1 @@
+"""Loop coefficients, NTF zeros, behavioural loops and the SNDR estimator."""
