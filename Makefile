@@ -8,17 +8,21 @@ DESIGN ?= designs/modulator.toml
 SIZES = designs/modulator/sizes.toml
 SIGNOFF = signoff/modulator.toml
 
-.PHONY: all build devices size netlist layout check-guard-ring signoff pending test clean
+.PHONY: all build loop devices size netlist layout check-loop check-guard-ring signoff pending test clean
 
 # Build what exists and sign it off
 all: build signoff
 
-build: netlist layout
+build: loop netlist layout
 
 # Create the virtual environment on first use
 $(VENV_PYTHON):
 	python3 -m venv .venv
 	$(VENV_PYTHON) -m pip install -q -e ".[test]"
+
+# Solve, place the zeros and range-scale the loop
+loop: $(ENVIRONMENT)
+	$(HONE) loop --design $(DESIGN) --out build/loop.json
 
 devices: $(ENVIRONMENT)
 	$(HONE) devices --out build/devices
@@ -32,6 +36,10 @@ netlist: $(ENVIRONMENT)
 
 layout: netlist
 	$(HONE) layout --sizes $(SIZES) --out build
+
+# Prove the NTF and STF of both Boser-Wooley solutions
+check-loop: $(ENVIRONMENT)
+	$(PYTHON) -m pytest -q -rf tests/test_loop_topology.py
 
 # Check the p+ ring around the OTA input pair
 check-guard-ring: $(ENVIRONMENT)

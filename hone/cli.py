@@ -9,6 +9,7 @@ from hone.checks import command as checks
 from hone import netlist
 from hone import sizing
 from hone.layout import command as layouts
+from hone.loop import command as loops
 
 _PREFIXES = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"),
              (1e-12, "p"))
@@ -65,6 +66,7 @@ def parser():
     command.add_argument("--design", default="designs/modulator.toml", help="design file")
     command.add_argument("--limits", default="signoff/modulator.limits.toml", help="limits file")
     command.set_defaults(run=spec_command)
+    loops.add_command(commands)
     devices.add_command(commands)
     checks.add_command(commands)
     sizing.add_command(commands)

@@ -1,0 +1,198 @@
+"""Range scaling and capacitor ratios of the Boser-Wooley loop."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from hone.loop import simulate, zeros
+
+# A 5 um x 5 um cap_mim_m3_1 at typical: 2.0 fF/um^2 over 25 um^2 and 0.19 fF/um of perimeter
+UNIT_CAPACITOR_F = 53e-15
+SINE_POINTS = 16384
+DC_POINTS = 8192
+# The SNDR bench's tone, 7/2048 of the sample rate
+SINE_CYCLES = 56
+SINE_PHASES = 4
+SCALING_LEVEL = 10 ** (-3 / 20)
+DC_STEPS = (-0.005, 0.0, 0.005)
+# Capacitor ratio error of b that every peak covers
+RATIO_SPREAD = (0.99, 1.0, 1.01)
+# Largest error of the realised b/a1 against the design's ratio. The mean SNDR of the ideal loop
+# moves by less than 0.1 dB between b/a1 of 2.1 and 2.3, so 5 % costs little and saves units.
+RATIO_TOLERANCE = 0.05
+# Spread of b over which the scaling takes its peaks, the tolerance and the ratio error together
+SCALING_SPREAD = tuple(1 + step / 200 for step in range(-12, 13))
+# Least use of each target by the realised peaks, so that no integrator is scaled far down
+LEAST_USE = 0.9
+MOST_UNITS = 64
+# A stable loop with a1 = a2 = 1 keeps both states within a few times full scale
+STABLE_PEAK = 50.0
+
+
+class LoopError(ValueError):
+    """A loop that HONE cannot scale or realise."""
+
+
+@dataclass(frozen=True)
+class Peak:
+    """The largest settled output of one integrator and the case that gave it, in full-scale units."""
+
+    value: float
+    case: str
+
+
+@dataclass(frozen=True)
+class Capacitors:
+    """Capacitors of both integrators per side, in unit capacitors, with CG in farads."""
+
+    cs1: int
+    ci1: int
+    cs2: int
+    cb: int
+    ci2: int
+    cg_f: float
+
+    @property
+    def units(self):
+        return self.cs1 + self.ci1 + self.cs2 + self.cb + self.ci2
+
+
+def scaling_inputs():
+    """The inputs whose settled peaks set the scaling: -3 dBFS sines and DC near +-0.708 of full scale.
+
+    The sine runs at SINE_PHASES start phases and the DC at three levels around 0.708, because one
+    run's peak depends on the limit cycle that it happens to enter.
+    """
+    time = np.arange(SINE_POINTS) / SINE_POINTS
+    inputs = {}
+    for phase in range(SINE_PHASES):
+        inputs[f"sine -3 dBFS, phase {phase}/{SINE_PHASES}"] = SCALING_LEVEL * np.sin(
+            2 * np.pi * (SINE_CYCLES * time + phase / SINE_PHASES))
+    for step in DC_STEPS:
+        level = SCALING_LEVEL * (1 + step)
+        inputs[f"dc +{level:.4f}"] = np.full(DC_POINTS, level)
+        inputs[f"dc -{level:.4f}"] = np.full(DC_POINTS, -level)
+    return inputs
+
+
+def peaks(a1, a2, b, g, spreads=RATIO_SPREAD, inputs=None):
+    """The largest |x1| and |x2| over the scaling inputs, with the resonator on and off and with b
+    moved by each of SPREADS.
+
+    The same layout runs with ZOPT high and low, so both must stay inside the swing. The spread of
+    b covers capacitor ratio error, which moves a peak by up to 17 % at 1 % of b.
+    """
+    inputs = scaling_inputs() if inputs is None else inputs
+    first, second = Peak(0.0, ""), Peak(0.0, "")
+    for resonator in (g, 0.0):
+        for spread in spreads:
+            for name, u in inputs.items():
+                case = f"{name}, b x {spread:g}, resonator {'on' if resonator else 'off'}"
+                states = np.abs(simulate.boser_wooley(u, a1, a2, b * spread, resonator).states)
+                if not np.all(np.isfinite(states)):
+                    raise LoopError(f"the loop diverges for {case}")
+                largest = states.max(axis=0)
+                if largest[0] > first.value:
+                    first = Peak(float(largest[0]), case)
+                if largest[1] > second.value:
+                    second = Peak(float(largest[1]), case)
+    return first, second
+
+
+def resonator_gain(plan, osr):
+    """a2*g for the design's zero placement."""
+    return zeros.resonator_gain(plan.zero_share * zeros.band_edge_angle(osr) / math.sqrt(3))
+
+
+def targets(plan, full_scale_v):
+    """The largest allowed peak of each integrator, in full-scale units."""
+    return (plan.peak_share * plan.ota1_swing_v / full_scale_v,
+            plan.peak_share * plan.ota2_swing_v / full_scale_v)
+
+
+def scale(plan, osr, full_scale_v):
+    """Coefficients (a1, a2, b, g) that put both integrator peaks on their targets.
+
+    Scaling x1 by s1 and x2 by s2 gives a1 = s1, a2 = s2/s1, b = r*s1 and g = gamma*s1/s2. The
+    quantizer only reads the sign of x2, so the bitstream, b/a1 and a2*g stay as they were. The
+    peaks are taken over SCALING_SPREAD of b, so that every capacitor set within RATIO_TOLERANCE
+    of the ratio keeps its peaks under the targets with its own ratio error.
+    """
+    gamma = resonator_gain(plan, osr)
+    first, second = peaks(1.0, 1.0, plan.feedback_ratio, gamma, SCALING_SPREAD)
+    for name, peak in (("x1", first), ("x2", second)):
+        if peak.value > STABLE_PEAK:
+            raise LoopError(f"the loop with b/a1 = {plan.feedback_ratio:g} is unstable: {name} reaches "
+                            f"{peak.value:.3g} times full scale for {peak.case}")
+    target1, target2 = targets(plan, full_scale_v)
+    s1, s2 = target1 / first.value, target2 / second.value
+    return s1, s2 / s1, plan.feedback_ratio * s1, gamma * s1 / s2
+
+
+def candidates(plan, osr, full_scale_v, scaled):
+    """Whole-unit capacitor sets whose ratios stay at or below the scaled a1 and a1*a2, cheapest first.
+
+    Integrator 1 takes a1 = CS1/CI1 for both its input and its DAC. Integrator 2 takes a2 = CS2/CI2
+    and a2*b = CB/CI2, so b/a1 = CB/(CS2*a1) must stay within RATIO_TOLERANCE of the design's ratio.
+    CG is one smaller capacitor, g*CI1 units.
+    """
+    a1_target, a2_target, _, _ = scaled
+    s2 = a1_target * a2_target
+    gamma = resonator_gain(plan, osr)
+    least_cs1 = math.ceil(plan.cs1_f / UNIT_CAPACITOR_F - 1e-9)
+    found = []
+    for cs1 in range(least_cs1, 2 * least_cs1 + 1):
+        ci1 = math.ceil(cs1 / a1_target - 1e-9)
+        a1 = cs1 / ci1
+        if a1 < LEAST_USE * a1_target:
+            continue
+        for cs2 in range(1, MOST_UNITS + 1):
+            ci2 = math.ceil(cs2 * a1 / s2 - 1e-9)
+            a2 = cs2 / ci2
+            if a1 * a2 < LEAST_USE * s2 or ci2 > MOST_UNITS:
+                continue
+            for cb in range(1, MOST_UNITS + 1):
+                error = cb / (cs2 * a1) / plan.feedback_ratio - 1
+                if abs(error) <= RATIO_TOLERANCE:
+                    found.append((Capacitors(cs1, ci1, cs2, cb, ci2, gamma / a2 * ci1 * UNIT_CAPACITOR_F),
+                                  abs(error)))
+    found.sort(key=lambda item: (item[0].units, item[1]))
+    return [capacitors for capacitors, _ in found]
+
+
+def coefficients(capacitors):
+    """(a1, a2, b, g) that a set of capacitors realises."""
+    a1 = capacitors.cs1 / capacitors.ci1
+    a2 = capacitors.cs2 / capacitors.ci2
+    return a1, a2, capacitors.cb / capacitors.cs2, capacitors.cg_f / (capacitors.ci1 * UNIT_CAPACITOR_F)
+
+
+def realise(plan, osr, full_scale_v):
+    """The cheapest capacitor set whose simulated peaks stay within both targets.
+
+    Returns the capacitors, their coefficients and the two peaks in full-scale units.
+    """
+    scaled = scale(plan, osr, full_scale_v)
+    target1, target2 = targets(plan, full_scale_v)
+    options = candidates(plan, osr, full_scale_v, scaled)
+    if not options:
+        raise LoopError(f"no capacitor set of at most {MOST_UNITS} units per capacitor realises "
+                        f"b/a1 = {plan.feedback_ratio:g} within {RATIO_TOLERANCE:.0%}")
+    for capacitors in options:
+        realised = coefficients(capacitors)
+        first, second = peaks(*realised)
+        if first.value <= target1 and second.value <= target2:
+            return capacitors, realised, (first, second)
+    raise LoopError(f"none of {len(options)} capacitor sets keeps both peaks at or below "
+                    f"{plan.peak_share:.0%} of the OTA swing")
+
+
+def quantizer_gain(a1, a2, b, g, u):
+    """Describing-function gain of the 1-bit quantizer, sum(v*x2)/sum(x2^2), for input u."""
+    run = simulate.boser_wooley(u, a1, a2, b, g)
+    x2 = run.states[:, 1]
+    power = float(np.dot(x2, x2))
+    if not power > 0:
+        raise LoopError("the quantizer input stays at zero")
+    return float(np.dot(run.bits, x2)) / power

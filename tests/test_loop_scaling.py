@@ -1,0 +1,239 @@
+"""Range scaling, capacitor ratios and the hone loop command."""
+
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+import sympy
+
+from hone import spec
+from hone.cli import main
+from hone.loop import command, scaling, simulate, topology
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "modulator.toml"
+CASES = ROOT / "tests" / "cases" / "spec"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return spec.load_design(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def loop(design):
+    return command.design_loop(design)
+
+
+def plan(design, **changes):
+    return dataclasses.replace(design.loop, **changes)
+
+
+def test_scaled_peaks_sit_on_their_targets(design):
+    scaled = scaling.scale(design.loop, design.osr, design.full_scale_v)
+    first, second = scaling.peaks(*scaled, scaling.SCALING_SPREAD)
+    target1, target2 = scaling.targets(design.loop, design.full_scale_v)
+    print(f"a1 {scaled[0]:.4f}, a2 {scaled[1]:.4f}: peaks {first.value:.4f} and {second.value:.4f} "
+          f"of full scale, targets {target1:.4f} and {target2:.4f}")
+    # 0.6 of 0.75 V over 0.9 V of full scale
+    assert target1 == target2 == pytest.approx(0.5)
+    # Rounding flips a rare bit of the scaled loop, and the 1-bit loop carries that on
+    assert (first.value, second.value) == pytest.approx((target1, target2), rel=1e-4)
+
+
+def test_scaling_keeps_the_bitstream():
+    # Scaling x1 by 0.2 and x2 by 0.1 turns a1 = a2 = 1, b = 2, g into 0.2, 0.5, 0.4 and 2g
+    u = simulate.tone(4096, 7, 0.5, frame=2048)
+    gamma = 0.0032
+    reference = simulate.boser_wooley(u, 1, 1, 2, gamma)
+    scaled = simulate.boser_wooley(u, 0.2, 0.5, 0.4, 2 * gamma)
+    assert np.array_equal(reference.bits, scaled.bits)
+    assert scaled.states[:, 0] == pytest.approx(0.2 * reference.states[:, 0], rel=1e-9, abs=1e-12)
+    assert scaled.states[:, 1] == pytest.approx(0.1 * reference.states[:, 1], rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", ["small first", "large first"])
+def test_peaks_pick_the_larger_case(order):
+    small, large = np.full(2048, 0.3), np.full(2048, 0.7)
+    inputs = {"small": small, "large": large} if order == "small first" else {"large": large, "small": small}
+    first, second = scaling.peaks(1, 1, 2, 0, spreads=(1.0,), inputs=inputs)
+    assert first.case.startswith("large") and second.case.startswith("large")
+    expected = np.abs(simulate.boser_wooley(large, 1, 1, 2).states).max(axis=0)
+    assert (first.value, second.value) == pytest.approx(tuple(expected), rel=1e-12)
+
+
+def test_peaks_take_the_resonator_off_too():
+    u = {"dc": np.full(4096, 0.708)}
+    first, second = scaling.peaks(1, 1, 2, 0.05, spreads=(1.0,), inputs=u)
+    on = np.abs(simulate.boser_wooley(u["dc"], 1, 1, 2, 0.05).states).max(axis=0)
+    off = np.abs(simulate.boser_wooley(u["dc"], 1, 1, 2, 0.0).states).max(axis=0)
+    assert first.value == pytest.approx(max(on[0], off[0]), rel=1e-12)
+    assert second.value == pytest.approx(max(on[1], off[1]), rel=1e-12)
+
+
+def test_peaks_against_pydsm():
+    """Second simulation: pydsm runs the same loop from its ABCD matrix and records the states.
+
+    Rounding in the two simulators differs, and a 1-bit loop carries one flipped bit on, so the
+    bitstreams part after some 15000 samples. The first PREFIX samples must agree exactly and the
+    maxima of the whole run within 1 %.
+    """
+    from pydsm.delsig import simulateDSM
+
+    prefix = 8192
+    a1, a2, b, g = 0.151, 0.476, 0.3, 0.0068
+    # x1' = x1 - g x2 + a1 u - a1 v, x2' = a2 x1 + x2 - a2 b v, y = x2
+    abcd = np.array([[1.0, -g, a1, -a1], [a2, 1.0, 0.0, -a2 * b], [0.0, 1.0, 0.0, 0.0]])
+    for name, u in scaling.scaling_inputs().items():
+        bits, states, xmax, _ = simulateDSM(u, abcd, nlev=2, store_xn=True, store_xmax=True)
+        run = simulate.boser_wooley(np.append(u, 0.0), a1, a2, b, g)
+        # pydsm stores each state after its update, so it runs one sample ahead
+        hone_prefix = np.abs(run.states[1:prefix + 1]).max(axis=0)
+        pydsm_prefix = np.abs(states[:, :prefix]).max(axis=1)
+        print(f"{name}: maxima pydsm {xmax.ravel()}, hone {np.abs(run.states).max(axis=0)}")
+        assert np.array_equal(bits[:prefix], run.bits[:prefix]), name
+        assert pydsm_prefix == pytest.approx(hone_prefix, rel=1e-9), name
+        assert xmax.ravel() == pytest.approx(np.abs(run.states).max(axis=0), rel=0.01), name
+
+
+def test_candidates_stay_under_the_targets(design):
+    scaled = scaling.scale(design.loop, design.osr, design.full_scale_v)
+    options = scaling.candidates(design.loop, design.osr, design.full_scale_v, scaled)
+    assert options
+    units = [capacitors.units for capacitors in options]
+    assert units == sorted(units)
+    for capacitors in options:
+        a1, a2, b, g = scaling.coefficients(capacitors)
+        assert capacitors.cs1 >= 8
+        assert scaling.LEAST_USE * scaled[0] <= a1 <= scaled[0]
+        assert scaling.LEAST_USE * scaled[0] * scaled[1] <= a1 * a2 <= scaled[0] * scaled[1]
+        assert abs(b / a1 / design.loop.feedback_ratio - 1) <= scaling.RATIO_TOLERANCE
+        assert a2 * g == pytest.approx(scaling.resonator_gain(design.loop, design.osr), rel=1e-12)
+
+
+@pytest.mark.parametrize("units, least", [(8, 8), (8.0001, 9)], ids=["at 8 units", "just past 8 units"])
+def test_least_sampling_capacitor(design, units, least):
+    changed = plan(design, cs1_f=units * scaling.UNIT_CAPACITOR_F)
+    scaled = scaling.scale(changed, design.osr, design.full_scale_v)
+    options = scaling.candidates(changed, design.osr, design.full_scale_v, scaled)
+    assert min(capacitors.cs1 for capacitors in options) == least
+
+
+def test_unstable_loop_fails(design):
+    with pytest.raises(scaling.LoopError, match="unstable"):
+        scaling.scale(plan(design, feedback_ratio=1.0), design.osr, design.full_scale_v)
+
+
+def test_no_capacitor_set_fails(design):
+    # A 10 mV swing of OTA 2 needs a2 near 0.007, so CI2 would exceed the largest array
+    with pytest.raises(scaling.LoopError, match="no capacitor set"):
+        scaling.realise(plan(design, ota2_swing_v=0.01), design.osr, design.full_scale_v)
+
+
+# The loop file
+
+def test_loop_meets_the_swing_targets(loop):
+    for name in ("integrator1", "integrator2"):
+        peak = loop["swing"][name]
+        print(f"{name}: {peak['peak_v']:.4f} V, {peak['share']:.2%} of {peak['ota_swing_v']} V")
+        assert 0 < peak["share"] <= 0.6
+
+
+def test_loop_against_hand_figures(loop):
+    coefficients, ntf, capacitors = loop["coefficients"], loop["ntf"], loop["capacitors"]
+    first, second = capacitors["integrator1"], capacitors["integrator2"]
+    # Zeros at zero_share times 400 kHz/sqrt(3), 254 kHz for 1.1
+    share = ntf["zero_share"]
+    assert ntf["zero_frequency_hz"] == pytest.approx(share * 400e3 / math.sqrt(3), rel=1e-12)
+    assert ntf["design_resonator_gain"] == pytest.approx(math.tan(share * math.pi / 32 / math.sqrt(3)) ** 2,
+                                                         rel=1e-12)
+    assert ntf["resonator_gain"] == pytest.approx(coefficients["a2"] * coefficients["g"], rel=1e-12)
+    # Ratios of whole units, CG one smaller capacitor
+    assert coefficients["a1"] == first["CS1"] / first["CI1"]
+    assert coefficients["a2"] == second["CS2"] / second["CI2"]
+    assert coefficients["b"] == second["CB"] / second["CS2"]
+    assert first["CG_f"] == pytest.approx(coefficients["g"] * first["CI1"] * 53e-15, rel=1e-12)
+    # 400 fF of CS1 needs 8 units of 53 fF
+    assert first["CS1"] == 8
+    # The architecture's plan: a1 of about 0.16 and a2 of about 0.5
+    assert coefficients["a1"] == pytest.approx(0.16, rel=0.1)
+    assert coefficients["a2"] == pytest.approx(0.5, rel=0.1)
+
+
+def test_loop_ntf_at_the_quantizer_gain(loop):
+    # NTF = (1 - 2w + (1 + a2 g)w^2) / (1 + (k a2 b - 2)w + (1 + a2 g + k a1 a2 - k a2 b)w^2)
+    a1, a2, b, g = (loop["coefficients"][name] for name in ("a1", "a2", "b", "g"))
+    k = loop["ntf"]["quantizer_gain"]
+    assert loop["ntf"]["numerator"] == pytest.approx([1, -2, 1 + a2 * g], rel=1e-12)
+    assert loop["ntf"]["denominator"] == pytest.approx(
+        [1, k * a2 * b - 2, 1 + a2 * g + k * a1 * a2 - k * a2 * b], rel=1e-12)
+    assert loop["stf"]["numerator"] == pytest.approx([0, 0, k * a1 * a2], rel=1e-12)
+    # The describing-function gain of a sign quantizer is E|x2|/E[x2^2] for its own input
+    tone = command.GAIN_LEVEL * np.sin(2 * np.pi * 7 / 2048 * np.arange(command.GAIN_POINTS))
+    x2 = simulate.boser_wooley(tone, a1, a2, b, g).states[:, 1]
+    assert k == pytest.approx(np.abs(x2).sum() / np.dot(x2, x2), rel=1e-9)
+
+
+def test_hone_loop_writes_the_loop_file(tmp_path, capsys, loop):
+    out = tmp_path / "two" / "levels" / "loop.json"
+    code = main(["loop", "--design", str(DESIGN), "--out", str(out)])
+    printed = capsys.readouterr()
+    print(printed.out)
+    assert (code, printed.err) == (0, "")
+    written = json.loads(out.read_text())
+    assert written == json.loads(json.dumps(loop))
+    assert printed.out.splitlines()[0] == "hone loop: boser-wooley, OSR 32, band 400 kHz"
+    assert f"hone loop: wrote {out}" in printed.out
+
+
+@pytest.mark.parametrize("name, field", [("osr_zero.toml", "modulator.osr"),
+                                         ("garbled.toml", "syntax"),
+                                         ("absent.toml", "file")])
+def test_hone_loop_bad_design(name, field, tmp_path, capsys):
+    out = tmp_path / "loop.json"
+    code = main(["loop", "--design", str(CASES / name), "--out", str(out)])
+    printed = capsys.readouterr()
+    assert (code, printed.out) == (2, "")
+    assert f": {field}: " in printed.err
+    assert not out.exists()
+
+
+def test_hone_loop_refuses_silva_steensgaard(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text(DESIGN.read_text().replace('topology = "boser-wooley"', 'topology = "silva-steensgaard"'))
+    code = main(["loop", "--design", str(design), "--out", str(tmp_path / "loop.json")])
+    printed = capsys.readouterr()
+    assert code == 2
+    assert ": modulator.topology: hone loop scales only the boser-wooley loop" in printed.err
+    assert not (tmp_path / "loop.json").exists()
+
+
+def test_hone_loop_unstable_design_exits_1(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text(DESIGN.read_text().replace("feedback_ratio = ", "feedback_ratio = 1.0 #", 1))
+    code = main(["loop", "--design", str(design), "--out", str(tmp_path / "loop.json")])
+    printed = capsys.readouterr()
+    assert code == 1
+    assert printed.err.startswith("hone: error: the loop with b/a1 = 1 is unstable")
+    assert not (tmp_path / "loop.json").exists()
+
+
+def test_symbolic_and_behavioural_loops_agree(loop):
+    """The linear model at unit quantizer gain and the difference equations give the same impulse
+    response from the input to x2 while the quantizer is held out of the loop."""
+    a1, a2, b, g = (loop["coefficients"][name] for name in ("a1", "a2", "b", "g"))
+    transfer = topology.boser_wooley(*(sympy.Float(value) for value in (a1, a2, b, g)))
+    # With V held at zero, X2 = STF*U/(a1 a2 w^2) * a1 a2 w^2 / D0, D0 = (1 - w)^2 + a2 g w^2
+    response = sympy.series(a1 * a2 * topology.w ** 2 / ((1 - topology.w) ** 2 + a2 * g * topology.w ** 2),
+                            topology.w, 0, 8).removeO()
+    expected = [float(response.coeff(topology.w, power)) for power in range(8)]
+    x1, x2, measured = 0.0, 0.0, []
+    for n in range(8):
+        measured.append(x2)
+        u = 1.0 if n == 0 else 0.0
+        x1, x2 = x1 + a1 * u - g * x2, x2 + a2 * x1
+    assert measured == pytest.approx(expected, rel=1e-9, abs=1e-15)
+    assert transfer.stf.free_symbols == {topology.w}
