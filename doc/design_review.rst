@@ -25,8 +25,11 @@ Findings of the design review
      - serious
      - The SNDR row is gated at the three corners only; mismatch runs of SNDR move to the
        characterisation; the loop study picks the NTF for the best mean.
-     - Not covered yet. The loop study and its spread of the 2048-point figure come with the loop stage
-       (hone loop). The row stands on the pending list as modulator:spec:sndr.
+     - The loop study, ``.venv/bin/python -m hone.loop.study scatter``, gives the mean, sigma and 1st
+       percentile of the 2048-point figure over 2000 frames for each NTF, chooses the NTF for the best
+       mean and gives the chance that all three corners pass (doc/loop.md, section "SNDR spread at
+       the bench's conditions"). tests/test_loop_study.py tests its statistics. The row itself
+       stands on the pending list as modulator:spec:sndr until the modulator is assembled.
    * - 2
      - The PMOS input pair has no bias point at VCM: with its gate at 0.9 V the tail has no headroom.
      - serious
@@ -88,12 +91,18 @@ Findings of the design review
        ss_hot.
      - minor
      - a1 of about 0.16 and a2 of about 0.5, scaled to 60 % of the swing.
-     - Not covered yet. Range scaling comes with the loop stage (hone:loop:range_scaling).
+     - hone loop scales both integrators to 60 % of the swing of their own OTA and realises the
+       ratios in whole units (doc/loop.md, section "Range scaling").
+       tests/test_loop_scaling.py::test_scaled_peaks_sit_on_their_targets and
+       ::test_loop_meets_the_swing_targets check the peaks, and ::test_peaks_against_pydsm compares
+       them with pydsm. The integrator_swing row on the transistor-level modulator is not built yet.
    * - 12
      - The zero-gain stretch row cannot resolve its figure from one frame each.
      - minor
      - The row stays a stretch row; the characterisation averages frames.
-     - Not covered yet. The zeros bench comes with the assembled modulator.
+     - The loop study, ``.venv/bin/python -m hone.loop.study zeros``, gives the behavioural reference
+       of the row from eight averaged frames against single frames (doc/loop.md, section "Zero
+       gain"). The zeros bench comes with the assembled modulator.
 
 Cases of the second review
 --------------------------

@@ -5,8 +5,9 @@ switched-capacitor modulator on SKY130. The first design is a differential 1-bit
 at 25.6 MHz with an oversampling ratio of 32 (designs/modulator.toml). Its specification table is
 signoff/modulator.limits.toml, a locked copy that you never edit.
 
-Today HONE builds the first cell, the folded-cascode OTA `dsm_ota`, from sizing to sign-off. The other
-cells and rows stand on the pending list, signoff/pending.
+Today HONE solves and range-scales the loop (`hone loop`) and builds the first cell, the
+folded-cascode OTA `dsm_ota`, from sizing to sign-off. The other cells and rows stand on the pending
+list, signoff/pending.
 
 ## Set-up
 
@@ -15,11 +16,14 @@ sign-off command `signoff`. HONE does not install `signoff`; the project needs i
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and layouts of every cell and runs `signoff run signoff/modulator.toml` |
+| `make` | writes build/loop.json, builds the netlists and layouts of every cell and runs `signoff run signoff/modulator.toml` |
+| `make loop` | solves, places the NTF zeros and range-scales the loop into build/loop.json |
 | `make test` | builds the device tables, netlists and layouts, runs the tests and signoff, then prints the open items of signoff/pending |
 
 On first use, both create the virtual environment `.venv` inside the clone and install HONE with its
-Python packages there. `.ci/run` also installs the Debian packages and is what CI runs.
+Python packages there. The tests compare the behavioural loop with pydsm, whose C extension needs
+gcc, python3-dev and libopenblas-dev. `.ci/run` also installs those Debian packages and is what CI
+runs.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on the pending list, so `make test` passes, but the design is not signed off.
@@ -31,6 +35,7 @@ Each stage reads files and writes files, so you can rerun one alone with `.venv/
 | Stage | Reads | Writes |
 |---|---|---|
 | `hone spec` | designs/modulator.toml, the limits file | a summary of the design, or an error naming the bad field (exit code 2) |
+| `hone loop` | designs/modulator.toml | build/loop.json with the coefficients, NTF, STF, integrator peaks and capacitor units, and a summary; exit code 2 for a bad field, 1 for a loop that cannot be scaled |
 | `hone devices` | the kit's models | build/devices/, gm/Id tables of nfet_01v8 and pfet_01v8 at four corners |
 | `hone size` | the design, the OTA rows of signoff/modulator.toml, build/devices/ | designs/modulator/sizes.toml (committed, generated) |
 | `hone netlist` | the sizes | build/netlist/CELL.spice from the jinja2 templates in hone/netlist/templates |
@@ -39,6 +44,27 @@ Each stage reads files and writes files, so you can rerun one alone with `.venv/
 
 `make size` reruns the device tables and the sizing and rewrites the committed sizes file. Commit it
 with the change that moved it.
+
+## The loop
+
+The loop is the 1-bit Boser-Wooley loop of Delta-Sigma Converters Design, Lecture 9, section
+"Alternative 2nd order modulators", with both integrators delaying and a resonator path CG from
+integrator 2 back into integrator 1 that moves the NTF zeros into the band when ZOPT is high. You set
+it in the [loop] table of designs/modulator.toml.
+
+| Key | Meaning |
+|---|---|
+| zero_share | NTF zero angle as a share of the in-band optimum omega_B/sqrt(3), from 0 up to sqrt(3) |
+| feedback_ratio | b/a1, the ratio of the DAC path into integrator 2 to a1, which sets the NTF poles |
+| ota1_swing_v, ota2_swing_v | linear swing of each integrator's OTA, differential peak |
+| peak_share | largest settled integrator output as a share of its OTA's swing |
+| cs1_f | least sampling capacitor of integrator 1 per side |
+
+`hone loop` scales both integrators to their peak share, over a -3 dBFS sine and DC inputs near
++-0.708 of full scale with the resonator on and off. It then takes the fewest whole 53 fF
+cap_mim_m3_1 units that keep each peak there and b/a1 within 5 % of the design's. CG is one smaller
+capacitor. The design file's values come from the loop study in doc/loop.md, which also holds the
+figures that `hone loop` prints for this design and the spread of the SNDR row's figure.
 
 ## The OTA
 
@@ -73,3 +99,15 @@ The figures of the last sign-off run are in build/signoff/modulator/report.json 
 `make test` runs pytest on tests/. Test inputs that the project writes are in tests/cases/. The planted
 faults that signoff tries are patches in tests/faults/, each named by a `[[fault]]` entry of
 signoff/modulator.toml.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| swapped_a2_b | tests/faults/swap_a2_b.patch swaps a2 and b in the coefficient solver | `make check-loop`, the proof that both Boser-Wooley solutions give NTF = (1-z^-1)^2 and STF = z^-2 |
+| no_guard_ring | tests/faults/no_guard_ring.patch leaves out the ring around the input pair | `make check-guard-ring` |
+
+Two cases fail on purpose and stand as listed misses (pytest xfail, strict). A rectangular window
+reads no lower than Hann on the one frame of tests/test_loop_spectrum.py, although it does on average
+(doc/loop.md). The Silva-Steensgaard loop-filter input carries a trace of the tone that stands out on a
+65536-point frame, because the error of a 1-bit quantizer holds the tone (tests/test_loop_simulate.py).
+
+`.venv/bin/python benches/loop_speed.py` prints the time of the behavioural loops on 65536 samples.
