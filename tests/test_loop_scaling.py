@@ -222,18 +222,24 @@ def test_hone_loop_unstable_design_exits_1(tmp_path, capsys):
 
 
 def test_symbolic_and_behavioural_loops_agree(loop):
-    """The linear model at unit quantizer gain and the difference equations give the same impulse
-    response from the input to x2 while the quantizer is held out of the loop."""
+    """The sympy STF and NTF against the difference equations of hone.loop.simulate with a linear
+    quantizer of unit gain, v = x2 + e, as impulse responses over twelve clocks."""
     a1, a2, b, g = (loop["coefficients"][name] for name in ("a1", "a2", "b", "g"))
-    transfer = topology.boser_wooley(*(sympy.Float(value) for value in (a1, a2, b, g)))
-    # With V held at zero, X2 = STF*U/(a1 a2 w^2) * a1 a2 w^2 / D0, D0 = (1 - w)^2 + a2 g w^2
-    response = sympy.series(a1 * a2 * topology.w ** 2 / ((1 - topology.w) ** 2 + a2 * g * topology.w ** 2),
-                            topology.w, 0, 8).removeO()
-    expected = [float(response.coeff(topology.w, power)) for power in range(8)]
-    x1, x2, measured = 0.0, 0.0, []
-    for n in range(8):
-        measured.append(x2)
-        u = 1.0 if n == 0 else 0.0
-        x1, x2 = x1 + a1 * u - g * x2, x2 + a2 * x1
-    assert measured == pytest.approx(expected, rel=1e-9, abs=1e-15)
-    assert transfer.stf.free_symbols == {topology.w}
+    transfer = topology.boser_wooley(*(sympy.Float(value, 30) for value in (a1, a2, b, g)))
+    clocks = 12
+
+    def series(expression):
+        expansion = sympy.series(expression, topology.w, 0, clocks).removeO()
+        return [float(expansion.coeff(topology.w, power)) for power in range(clocks)]
+
+    def response(u, e):
+        x1, x2, v = 0.0, 0.0, []
+        for n in range(clocks):
+            v.append(x2 + e[n])
+            x1, x2 = x1 + a1 * (u[n] - v[n]) - g * x2, x2 + a2 * (x1 - b * v[n])
+        return v
+
+    impulse, silence = [1.0] + [0.0] * (clocks - 1), [0.0] * clocks
+    print(f"STF impulse response {response(impulse, silence)}")
+    assert response(impulse, silence) == pytest.approx(series(transfer.stf), rel=1e-9, abs=1e-12)
+    assert response(silence, impulse) == pytest.approx(series(transfer.ntf), rel=1e-9, abs=1e-12)
