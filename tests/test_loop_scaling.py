@@ -101,7 +101,7 @@ def test_peaks_against_pydsm():
 
 def test_candidates_stay_under_the_targets(design):
     scaled = scaling.scale(design.loop, design.osr, design.full_scale_v)
-    options = scaling.candidates(design.loop, design.osr, design.full_scale_v, scaled)
+    options = scaling.candidates(design.loop, design.osr, scaled)
     assert options
     units = [capacitors.units for capacitors in options]
     assert units == sorted(units)
@@ -118,8 +118,40 @@ def test_candidates_stay_under_the_targets(design):
 def test_least_sampling_capacitor(design, units, least):
     changed = plan(design, cs1_f=units * scaling.UNIT_CAPACITOR_F)
     scaled = scaling.scale(changed, design.osr, design.full_scale_v)
-    options = scaling.candidates(changed, design.osr, design.full_scale_v, scaled)
+    options = scaling.candidates(changed, design.osr, scaled)
     assert min(capacitors.cs1 for capacitors in options) == least
+
+
+@pytest.mark.parametrize("limit, fails", [(1.0, False), (1.0 - 1e-9, True)],
+                         ids=["peak at the limit", "peak just past the limit"])
+def test_stability_limit(design, monkeypatch, limit, fails):
+    gamma = scaling.resonator_gain(design.loop, design.osr)
+    first, second = scaling.peaks(1.0, 1.0, design.loop.feedback_ratio, gamma, scaling.SCALING_SPREAD)
+    monkeypatch.setattr(scaling, "STABLE_PEAK", max(first.value, second.value) * limit)
+    if fails:
+        with pytest.raises(scaling.LoopError, match="unstable"):
+            scaling.scale(design.loop, design.osr, design.full_scale_v)
+    else:
+        scaling.scale(design.loop, design.osr, design.full_scale_v)
+
+
+@pytest.mark.parametrize("over, chosen", [(1.0, 0), (1.0 + 1e-9, 1)],
+                         ids=["first set at the target", "first set just past the target"])
+def test_realise_takes_the_first_set_within_the_targets(design, monkeypatch, over, chosen):
+    scaled = scaling.scale(design.loop, design.osr, design.full_scale_v)
+    options = scaling.candidates(design.loop, design.osr, scaled)
+    target1, target2 = scaling.targets(design.loop, design.full_scale_v)
+    first_set = scaling.coefficients(options[0])
+
+    # Put the first set's peaks at or past the targets and every other set's well inside
+    def planted(a1, a2, b, g, spreads=scaling.RATIO_SPREAD, inputs=None):
+        share = over if (a1, a2, b, g) == first_set else 0.5
+        return scaling.Peak(target1 * share, "planted"), scaling.Peak(target2 * share, "planted")
+
+    monkeypatch.setattr(scaling, "scale", lambda *arguments: scaled)
+    monkeypatch.setattr(scaling, "peaks", planted)
+    capacitors, _, _ = scaling.realise(design.loop, design.osr, design.full_scale_v)
+    assert capacitors == options[chosen]
 
 
 def test_unstable_loop_fails(design):

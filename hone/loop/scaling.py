@@ -25,6 +25,7 @@ RATIO_TOLERANCE = 0.05
 SCALING_SPREAD = tuple(1 + step / 200 for step in range(-12, 13))
 # Least use of each target by the realised peaks, so that no integrator is scaled far down
 LEAST_USE = 0.9
+# Largest capacitor of integrator 2, whose noise the first integrator shapes
 MOST_UNITS = 64
 # A stable loop with a1 = a2 = 1 keeps both states within a few times full scale
 STABLE_PEAK = 50.0
@@ -130,7 +131,7 @@ def scale(plan, osr, full_scale_v):
     return s1, s2 / s1, plan.feedback_ratio * s1, gamma * s1 / s2
 
 
-def candidates(plan, osr, full_scale_v, scaled):
+def candidates(plan, osr, scaled):
     """Whole-unit capacitor sets whose ratios stay at or below the scaled a1 and a1*a2, cheapest first.
 
     Integrator 1 takes a1 = CS1/CI1 for both its input and its DAC. Integrator 2 takes a2 = CS2/CI2
@@ -175,10 +176,10 @@ def realise(plan, osr, full_scale_v):
     """
     scaled = scale(plan, osr, full_scale_v)
     target1, target2 = targets(plan, full_scale_v)
-    options = candidates(plan, osr, full_scale_v, scaled)
+    options = candidates(plan, osr, scaled)
     if not options:
-        raise LoopError(f"no capacitor set of at most {MOST_UNITS} units per capacitor realises "
-                        f"b/a1 = {plan.feedback_ratio:g} within {RATIO_TOLERANCE:.0%}")
+        raise LoopError(f"no capacitor set with integrator 2 capacitors of at most {MOST_UNITS} units "
+                        f"realises b/a1 = {plan.feedback_ratio:g} within {RATIO_TOLERANCE:.0%}")
     for capacitors in options:
         realised = coefficients(capacitors)
         first, second = peaks(*realised)
