@@ -65,6 +65,17 @@ def test_peaks_pick_the_larger_case(order):
     assert (first.value, second.value) == pytest.approx(tuple(expected), rel=1e-12)
 
 
+@pytest.mark.parametrize("order", ["sine first", "dc first"])
+def test_largest_by_input_family(order):
+    rows = [scaling.CasePeak("sine", "sine run", 0.4, 0.2), scaling.CasePeak("dc +0.7", "dc run", 0.3, 0.5)]
+    table = rows if order == "sine first" else rows[::-1]
+    first, second = scaling.largest(table)
+    assert (first, second) == (scaling.Peak(0.4, "sine run"), scaling.Peak(0.5, "dc run"))
+    assert scaling.largest(table, "dc") == (scaling.Peak(0.3, "dc run"), scaling.Peak(0.5, "dc run"))
+    with pytest.raises(scaling.LoopError, match="no scaling run"):
+        scaling.largest(table, "ramp")
+
+
 def test_peaks_take_the_resonator_off_too():
     u = {"dc": np.full(4096, 0.708)}
     first, second = scaling.peaks(1, 1, 2, 0.05, spreads=(1.0,), inputs=u)
@@ -146,10 +157,10 @@ def test_realise_takes_the_first_set_within_the_targets(design, monkeypatch, ove
     # Put the first set's peaks at or past the targets and every other set's well inside
     def planted(a1, a2, b, g, spreads=scaling.RATIO_SPREAD, inputs=None):
         share = over if (a1, a2, b, g) == first_set else 0.5
-        return scaling.Peak(target1 * share, "planted"), scaling.Peak(target2 * share, "planted")
+        return [scaling.CasePeak("planted", "planted", target1 * share, target2 * share)]
 
     monkeypatch.setattr(scaling, "scale", lambda *arguments: scaled)
-    monkeypatch.setattr(scaling, "peaks", planted)
+    monkeypatch.setattr(scaling, "case_peaks", planted)
     capacitors, _, _ = scaling.realise(design.loop, design.osr, design.full_scale_v)
     assert capacitors == options[chosen]
 
@@ -204,8 +215,7 @@ def test_loop_ntf_at_the_quantizer_gain(loop):
         [1, k * a2 * b - 2, 1 + a2 * g + k * a1 * a2 - k * a2 * b], rel=1e-12)
     assert loop["stf"]["numerator"] == pytest.approx([0, 0, k * a1 * a2], rel=1e-12)
     # The describing-function gain of a sign quantizer is E|x2|/E[x2^2] for its own input
-    tone = command.GAIN_LEVEL * np.sin(2 * np.pi * 7 / 2048 * np.arange(command.GAIN_POINTS))
-    x2 = simulate.boser_wooley(tone, a1, a2, b, g).states[:, 1]
+    x2 = simulate.boser_wooley(command.gain_input(), a1, a2, b, g).states[:, 1]
     assert k == pytest.approx(np.abs(x2).sum() / np.dot(x2, x2), rel=1e-9)
 
 

@@ -121,8 +121,14 @@ def test_noise_ratio_is_nine_quarters():
     assert gain_db == pytest.approx(3.52, abs=0.005)
 
 
+def test_zero_angle():
+    # 0.0567 rad for OSR 32, 1.1 times that for a share of 1.1
+    assert zeros.zero_angle(1.0, 32) == pytest.approx(math.pi / 32 / math.sqrt(3), rel=1e-15)
+    assert zeros.zero_angle(1.1, 32) == pytest.approx(1.1 * 0.0566812, rel=1e-6)
+
+
 def test_resonator_places_the_zeros():
-    angle = zeros.band_edge_angle(32) / math.sqrt(3)
+    angle = zeros.zero_angle(1.0, 32)
     gamma = zeros.resonator_gain(angle)
     a2 = 0.5
     transfer = topology.boser_wooley(1, a2, 2, sympy.Float(gamma / a2, 30))

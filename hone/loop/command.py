@@ -5,15 +5,14 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
 import sympy
 
 from hone import spec
 from hone.loop import scaling, simulate, topology, zeros
 
-# The SNDR bench's tone, -6 dBFS at 7/2048 of the sample rate, for the quantizer gain
-GAIN_POINTS = 16384
+# The SNDR bench's level, -6 dBFS, for the quantizer gain
 GAIN_LEVEL = 10 ** (-6 / 20)
+INPUT_FAMILIES = ("sine", "dc +", "dc -")
 
 
 def add_command(subparsers):
@@ -24,19 +23,23 @@ def add_command(subparsers):
     command.set_defaults(run=run_command)
 
 
+def gain_input():
+    """The bench's -6 dBFS tone at 7/2048 of the sample rate, as the scaling sine runs it."""
+    return simulate.tone(scaling.SINE_POINTS, scaling.SINE_CYCLES, GAIN_LEVEL)
+
+
 def design_loop(design):
     """The loop of a design as a dictionary, ready for build/loop.json."""
     if design.topology != "boser-wooley":
         raise spec.SpecError(design.path, "modulator.topology",
                              f"hone loop scales only the boser-wooley loop, not {design.topology}")
     plan = design.loop
-    angle = plan.zero_share * zeros.band_edge_angle(design.osr) / math.sqrt(3)
-    gamma = zeros.resonator_gain(angle)
-    capacitors, (a1, a2, b, g), (first, second) = scaling.realise(plan, design.osr, design.full_scale_v)
+    angle = zeros.zero_angle(plan.zero_share, design.osr)
+    capacitors, (a1, a2, b, g), table = scaling.realise(plan, design.osr, design.full_scale_v)
+    first, second = scaling.largest(table)
 
     # Linearise the quantizer at the bench's tone
-    tone = GAIN_LEVEL * np.sin(2 * np.pi * 7 / 2048 * np.arange(GAIN_POINTS))
-    gain = scaling.quantizer_gain(a1, a2, b, g, tone)
+    gain = scaling.quantizer_gain(a1, a2, b, g, gain_input())
     transfer = topology.boser_wooley(*(sympy.Float(value) for value in (a1, gain * a2, b, g / gain)))
     ntf = topology.polynomial(transfer.ntf)
     stf = topology.polynomial(transfer.stf)
@@ -46,11 +49,9 @@ def design_loop(design):
                 "share": peak.value * design.full_scale_v / swing_v, "case": peak.case}
 
     # Split the peaks by kind of input
-    inputs = scaling.scaling_inputs()
     families = {}
-    for family in ("sine", "dc +", "dc -"):
-        chosen = {name: u for name, u in inputs.items() if name.startswith(family)}
-        first_family, second_family = scaling.peaks(a1, a2, b, g, inputs=chosen)
+    for family in INPUT_FAMILIES:
+        first_family, second_family = scaling.largest(table, family)
         families[family.strip()] = {"integrator1_v": first_family.value * design.full_scale_v,
                                     "integrator2_v": second_family.value * design.full_scale_v}
 
@@ -69,7 +70,7 @@ def design_loop(design):
             "zero_frequency_hz": angle / (2 * math.pi) * design.sample_rate_hz,
             "zero_radius": zeros.zero_radius(a2 * g),
             "resonator_gain": a2 * g,
-            "design_resonator_gain": gamma,
+            "design_resonator_gain": zeros.resonator_gain(angle),
             "feedback_ratio": b / a1,
             "design_feedback_ratio": plan.feedback_ratio,
             "quantizer_gain": gain,

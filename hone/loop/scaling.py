@@ -44,6 +44,16 @@ class Peak:
 
 
 @dataclass(frozen=True)
+class CasePeak:
+    """The largest |x1| and |x2| of one scaling run, in full-scale units."""
+
+    input: str
+    case: str
+    first: float
+    second: float
+
+
+@dataclass(frozen=True)
 class Capacitors:
     """Capacitors of both integrators per side, in unit capacitors, with CG in farads."""
 
@@ -77,15 +87,15 @@ def scaling_inputs():
     return inputs
 
 
-def peaks(a1, a2, b, g, spreads=RATIO_SPREAD, inputs=None):
-    """The largest |x1| and |x2| over the scaling inputs, with the resonator on and off and with b
-    moved by each of SPREADS.
+def case_peaks(a1, a2, b, g, spreads=RATIO_SPREAD, inputs=None):
+    """The largest |x1| and |x2| of each scaling input, with the resonator on and off and with b
+    moved by each of SPREADS, one CasePeak a run.
 
     The same layout runs with ZOPT high and low, so both must stay inside the swing. The spread of
     b covers capacitor ratio error, which moves a peak by up to 17 % at 1 % of b.
     """
     inputs = scaling_inputs() if inputs is None else inputs
-    first, second = Peak(0.0, ""), Peak(0.0, "")
+    table = []
     for resonator in (g, 0.0):
         for spread in spreads:
             for name, u in inputs.items():
@@ -94,16 +104,33 @@ def peaks(a1, a2, b, g, spreads=RATIO_SPREAD, inputs=None):
                 if not np.all(np.isfinite(states)):
                     raise LoopError(f"the loop diverges for {case}")
                 largest = states.max(axis=0)
-                if largest[0] > first.value:
-                    first = Peak(float(largest[0]), case)
-                if largest[1] > second.value:
-                    second = Peak(float(largest[1]), case)
+                table.append(CasePeak(name, case, float(largest[0]), float(largest[1])))
+    return table
+
+
+def largest(table, prefix=""):
+    """The largest x1 and x2 peaks over the runs whose input name starts with PREFIX."""
+    first, second = Peak(0.0, ""), Peak(0.0, "")
+    for row in table:
+        if not row.input.startswith(prefix):
+            continue
+        if row.first > first.value:
+            first = Peak(row.first, row.case)
+        if row.second > second.value:
+            second = Peak(row.second, row.case)
+    if not first.case:
+        raise LoopError(f"no scaling run has an input starting with {prefix!r}")
     return first, second
+
+
+def peaks(a1, a2, b, g, spreads=RATIO_SPREAD, inputs=None):
+    """The largest |x1| and |x2| over the scaling runs of case_peaks."""
+    return largest(case_peaks(a1, a2, b, g, spreads, inputs))
 
 
 def resonator_gain(plan, osr):
     """a2*g for the design's zero placement."""
-    return zeros.resonator_gain(plan.zero_share * zeros.band_edge_angle(osr) / math.sqrt(3))
+    return zeros.resonator_gain(zeros.zero_angle(plan.zero_share, osr))
 
 
 def targets(plan, full_scale_v):
@@ -172,7 +199,7 @@ def coefficients(capacitors):
 def realise(plan, osr, full_scale_v):
     """The cheapest capacitor set whose simulated peaks stay within both targets.
 
-    Returns the capacitors, their coefficients and the two peaks in full-scale units.
+    Returns the capacitors, their coefficients and the CasePeak table of their scaling runs.
     """
     scaled = scale(plan, osr, full_scale_v)
     target1, target2 = targets(plan, full_scale_v)
@@ -182,9 +209,10 @@ def realise(plan, osr, full_scale_v):
                         f"realises b/a1 = {plan.feedback_ratio:g} within {RATIO_TOLERANCE:.0%}")
     for capacitors in options:
         realised = coefficients(capacitors)
-        first, second = peaks(*realised)
+        table = case_peaks(*realised)
+        first, second = largest(table)
         if first.value <= target1 and second.value <= target2:
-            return capacitors, realised, (first, second)
+            return capacitors, realised, table
     raise LoopError(f"none of {len(options)} capacitor sets keeps both peaks at or below "
                     f"{plan.peak_share:.0%} of the OTA swing")
 

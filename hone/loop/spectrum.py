@@ -8,6 +8,7 @@ class SpectrumError(ValueError):
 
 
 WINDOWS = ("hann", "rectangular")
+# Bins on each side of the tone that hold its signal, three in all with Hann
 SIGNAL_BINS = 1
 FIRST_NOISE_BIN = 2
 

@@ -73,8 +73,7 @@ class Loop:
 
     @property
     def resonator_gain(self):
-        angle = self.zero_share * zeros.band_edge_angle(OSR) / math.sqrt(3)
-        return zeros.resonator_gain(angle)
+        return zeros.resonator_gain(zeros.zero_angle(self.zero_share, OSR))
 
     def run(self, u, start=(0.0, 0.0), change=(1.0, 1.0, 1.0)):
         """Run the loop with relative changes of a1, b and g."""
@@ -253,7 +252,7 @@ def amplitude_section(arguments):
                    f"{spread[column].sigma:.2f}", f"{spread[column].mean - spread[0].mean:.2f}"]
                   for column, loop in enumerate(loops)])
     ratio = zeros.noise_ratio()
-    angle = zeros.band_edge_angle(OSR) / math.sqrt(3)
+    angle = zeros.zero_angle(1.0, OSR)
     print(f"lecture: I(0)/I(alpha_opt) = {ratio} gives {10 * math.log10(float(ratio)):.2f} dB, its zero "
           f"example at 0.06 rad (here {angle:.4f} rad) 5.5 dB, its optimal denominator 6 dB")
 

@@ -35,6 +35,11 @@ def band_edge_angle(osr):
     return math.pi / osr
 
 
+def zero_angle(share, osr):
+    """The NTF zero angle at SHARE of the in-band optimum omega_B/sqrt(3)."""
+    return share * band_edge_angle(osr) / math.sqrt(3)
+
+
 def resonator_gain(angle):
     """The loop gain a2*g of the delaying resonator that puts the NTF zeros at angle +-ANGLE.
 
