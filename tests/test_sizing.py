@@ -2,12 +2,16 @@
 
 import math
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from hone import benches, netlist, ngspice, spec
 from hone.sizing import ota
 
+ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "designs/modulator.toml"
 LIMITS = "signoff/modulator.limits.toml"
 ROWS = "signoff/modulator.toml"
@@ -133,3 +137,93 @@ def test_gain_formula_against_the_bench_sweep(tmp_path):
     formula = 20 * math.log10(_gain(values))
     print(f"tt: gain from the operating point {formula:.2f} dB, from the bench sweep {figures['gain_db']:.2f} dB")
     assert abs(10 ** ((formula - figures["gain_db"]) / 20) - 1) <= 0.25
+
+
+def _first_difference(committed, fresh):
+    """The first line that differs between two texts, as (number, committed line, fresh line)."""
+    committed, fresh = committed.splitlines(keepends=True), fresh.splitlines(keepends=True)
+    for number in range(max(len(committed), len(fresh))):
+        old = committed[number] if number < len(committed) else "<end of file>"
+        new = fresh[number] if number < len(fresh) else "<end of file>"
+        if old != new:
+            return number + 1, old, new
+    return None
+
+
+def test_committed_sizes_match_a_fresh_sizing(tmp_path):
+    out = tmp_path / "sizes.toml"
+    command = [sys.executable, "-m", "hone", "size", "--design", DESIGN, "--rows", ROWS, "--devices", DEVICES,
+               "--runs", str(tmp_path / "runs"), "--out", str(out)]
+    print("running", " ".join(command[1:]))
+    run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    print(run.stdout[-2000:], run.stderr[-2000:])
+    assert run.returncode == 0, f"hone size failed with exit {run.returncode}: {run.stderr.strip()}"
+    difference = _first_difference((ROOT / SIZES).read_text(), out.read_text())
+    if difference:
+        number, old, new = difference
+        pytest.fail(f"{SIZES} line {number} differs from a fresh sizing: committed {old!r}, sized {new!r}. "
+                    "Run `make size` and commit the file.")
+
+
+@pytest.mark.parametrize("committed, fresh, expected", [
+    ("a\nb\n", "a\nb\n", None),
+    ("a\nb\n", "a\nc\n", (2, "b\n", "c\n")),
+    ("a\n", "a\nb\n", (2, "<end of file>", "b\n")),
+    ("a\nb\n", "a\n", (2, "b\n", "<end of file>")),
+    ("a\nb\n", "a\nb", (2, "b\n", "b")),
+])
+def test_first_difference(committed, fresh, expected):
+    assert _first_difference(committed, fresh) == expected
+
+
+def test_predicted_gain_by_hand(tmp_path, monkeypatch):
+    """Predict the gain at fixed cascode drops and compare it with the gain worked out from the table."""
+    design, corners = _corners()
+    sizes = ota.read(SIZES)
+    tables = ota.load_tables(DEVICES, corners)
+    drop = 0.2
+    monkeypatch.setattr(ota.ngspice, "run", lambda *arguments, **options: {"pmos_drop": drop, "nmos_drop": drop})
+    predicted = ota.predict(sizes, tables, ota.budget_from_rows(ROWS), design, corners, tmp_path)
+
+    # Read each device of the tt half circuit at its current and |Vds|
+    pfet, nfet = tables[("pfet", "tt")], tables[("nfet", "tt")]
+    devices = sizes.devices
+    half, cascode, bottom = 75e-6, 75e-6, 150e-6
+    assert (sizes.currents["tail_ua"], sizes.currents["cascode_ua"], sizes.currents["bottom_ua"]) == (150, 75, 150)
+    gate_source = pfet.at_id_per_um(devices["MP1"]["l"], half / devices["MP1"]["w"]).vgs
+    vdd = corners["tt"].vdd
+    bias = {"MP1": (pfet, half, design.vcmi_v + gate_source - drop), "MN1": (nfet, bottom, drop),
+            "MNC1": (nfet, cascode, design.vcm_v - drop), "MPS1": (pfet, cascode, drop),
+            "MPC1": (pfet, cascode, vdd - drop - design.vcm_v)}
+    gm, gmb, ro = {}, {}, {}
+    for name, (table, current, vds) in bias.items():
+        width = devices[name]["w"]
+        point = table.at_id_per_um(devices[name]["l"], current / width, vds=vds)
+        gm[name], gmb[name], ro[name] = point.gm_per_um * width, point.gmb_per_um * width, 1 / (point.gds_per_um * width)
+
+    # Boost the resistance below each cascode by its intrinsic gain, gm ro
+    below = ro["MN1"] * ro["MP1"] / (ro["MN1"] + ro["MP1"])
+    nmos_side = (gm["MNC1"] + gmb["MNC1"]) * ro["MNC1"] * below
+    pmos_side = (gm["MPC1"] + gmb["MPC1"]) * ro["MPC1"] * ro["MPS1"]
+    output = nmos_side * pmos_side / (nmos_side + pmos_side)
+    gain = gm["MP1"] * output
+    print(f"tt at {drop} V drops: gm {gm['MP1'] * 1e3:.4f} mS, rout {output / 1e6:.3f} Mohm, "
+          f"gain by hand {20 * math.log10(gain):.2f} dB, predicted {predicted['gain_db_tt']:.2f} dB")
+    assert 10 ** (predicted["gain_db_tt"] / 20) == pytest.approx(gain, rel=0.01)
+    assert predicted["gm_input_ms_tt"] * 1e-3 == pytest.approx(gm["MP1"], rel=0.01)
+
+
+def test_input_pair_meets_the_ugf_where_it_binds():
+    """At 150 MHz the loop UGF, not the cold tail margin, sets the input width."""
+    design, corners = _corners()
+    tables = ota.load_tables(DEVICES, corners)
+    budget = ota.budget_from_rows(ROWS, ugf_hz=150e6)
+    sizes = ota.size(design, tables, budget)
+    device = sizes.devices["MP1"]
+    # Need gm = 2 pi f C / beta at the guarded UGF
+    gm_needed = 150e6 * budget.ugf_guard * 2 * math.pi * budget.load_f / budget.feedback_factor
+    point = tables[("pfet", "ss_hot")].at_id_per_um(device["l"], 75e-6 / device["w"])
+    gm = point.gm_per_um * device["w"]
+    print(f"MP1 {device['w']:.2f} um: gm at ss_hot {gm * 1e3:.4f} mS, needed {gm_needed * 1e3:.4f} mS")
+    assert device["w"] > ota.size(design, tables, ota.budget_from_rows(ROWS)).devices["MP1"]["w"] * 1.2
+    assert gm == pytest.approx(gm_needed, rel=0.01)

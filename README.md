@@ -43,7 +43,8 @@ Each stage reads files and writes files, so you can rerun one alone with `.venv/
 | `hone check guard-ring` | a GDS | PASS or FAIL for the p+ ring around the OTA input pair |
 
 `make size` reruns the device tables and the sizing and rewrites the committed sizes file. Commit it
-with the change that moved it.
+with the change that moved it. `make test` sizes again into a scratch file and fails on the first line
+that differs from the committed file.
 
 ## The loop
 
