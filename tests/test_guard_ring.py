@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from hone import cli
@@ -28,6 +29,9 @@ CELL = make_cases.CELL
 
 GAP = "the p+ tap ring around the input pair has a gap at "
 NEAR_RING = "the closed p+ tap ring at (12.410, -4.010) to (25.530, 3.210) um does not contain it"
+FIVE_GAPS = GAP + ("(10.000, -2.808) to (10.410, -2.258) um, (10.000, -1.742) to (10.410, -1.192) um, "
+                   "(10.000, -0.675) to (10.410, -0.125) um, (10.000, 0.392) to (10.410, 0.942) um "
+                   "and 1 more places")
 
 # Expect each variant to pass or to fail with this text
 EXPECTED = {
@@ -52,6 +56,21 @@ EXPECTED = {
     "inn_off_gate": (False, "no input pair: net INN reaches no pfet gate"),
     "rings_vdda_inner": (False, "is on net VDDA, not VSS"),
     "rings_uncontacted_inner": (False, "is not contacted"),
+    "dummy_overlap_y_at_limit": (True, None),
+    "dummy_overlap_y_past_limit": (True, None),
+    "dummy_above_at_limit": (True, None),
+    "dummy_above_past_limit": (True, None),
+    "dummy_overlap_x_at_limit": (True, None),
+    "dummy_overlap_x_past_limit": (True, None),
+    "dummy_right_at_limit": (True, None),
+    "dummy_right_past_limit": (True, None),
+    "dummy_left_at_limit": (True, None),
+    "dummy_left_past_limit": (True, None),
+    "dummy_below_at_limit": (True, None),
+    "dummy_below_past_limit": (True, None),
+    "dummy_gate_biased": (True, None),
+    "five_gaps": (False, "um and 1 more places"),
+    "met4_label": (True, None),
 }
 
 
@@ -105,6 +124,87 @@ def test_dummy_spacing(cases, name, count):
     print(f"{name}: {result.dummy_diffusions} dummy diffusions")
     assert result.ok
     assert result.dummy_diffusions == count
+
+
+def _row_and_extra(name, path):
+    """The dummy row and the extra diffusion, in database units as read back from the GDS."""
+    layout = db.Layout()
+    layout.read(str(path))
+    layer = layout.find_layer(*guard_ring.DRAWING["diff"])
+    region = db.Region(layout.cell(CELL).begin_shapes_rec(layer)).merged()
+    corner = db.DPoint(*make_cases.VARIANTS[name].extra_dummy).to_itype(layout.dbu)
+    extra = [polygon.bbox() for polygon in region.each() if polygon.bbox().p1 == corner]
+    assert len(extra) == 1
+    row = db.Box()
+    for polygon in region.each():
+        if polygon.bbox() != extra[0]:
+            row += polygon.bbox()
+    return row, extra[0], round(guard_ring.DUMMY_SPACING_UM / layout.dbu)
+
+
+# Expect the extra dummy on the row at each limit of the check and off it 1 nm past,
+# where the slack in database units is what the check compares with zero
+@pytest.mark.parametrize("name, figure, slack, count", [
+    ("dummy_overlap_y_at_limit", "y overlap", 0, 3),
+    ("dummy_overlap_y_past_limit", "y overlap", -2, 2),
+    ("dummy_above_at_limit", "spacing", 0, 3),
+    ("dummy_above_past_limit", "spacing", -1, 2),
+    ("dummy_overlap_x_at_limit", "x overlap", 0, 3),
+    ("dummy_overlap_x_past_limit", "x overlap", -2, 2),
+    ("dummy_right_at_limit", "right spacing", 0, 3),
+    ("dummy_right_past_limit", "right spacing", -1, 2),
+    ("dummy_left_at_limit", "left spacing", 0, 3),
+    ("dummy_left_past_limit", "left spacing", -1, 2),
+    ("dummy_below_at_limit", "below spacing", 0, 3),
+    ("dummy_below_past_limit", "below spacing", -1, 2),
+])
+def test_dummy_row_limits(cases, name, figure, slack, count):
+    path = cases[name][0]
+    row, extra, spacing = _row_and_extra(name, path)
+    # Take twice the overlap less the size across it, and the spacing less the gap
+    figures = {
+        "y overlap": 2 * (min(extra.top, row.top) - max(extra.bottom, row.bottom)) - extra.height(),
+        "spacing": row.top + spacing - extra.bottom,
+        "x overlap": 2 * (min(extra.right, row.right) - max(extra.left, row.left)) - extra.width(),
+        "right spacing": row.right + spacing - extra.left,
+        "left spacing": extra.right - (row.left - spacing),
+        "below spacing": extra.top - (row.bottom - spacing),
+    }
+    result = guard_ring.check(path, CELL)
+    print(f"{name}: {figure} slack {figures[figure]} dbu, {result.dummy_diffusions} dummy diffusions")
+    assert figures[figure] == slack
+    assert result.ok
+    assert result.dummy_diffusions == count
+
+
+# Expect a dummy gate on another net to leave that diffusion out of the row, with no message
+def test_dummy_gate_on_another_net(cases):
+    result = guard_ring.check(cases["dummy_gate_biased"][0], CELL)
+    print(f"dummy_gate_biased: {result.dummy_diffusions} dummy diffusions, {result.messages}")
+    assert result.ok
+    assert result.dummy_diffusions == 1
+
+
+def test_five_gaps_are_named_four_and_counted(cases):
+    result = guard_ring.check(cases["five_gaps"][0], CELL)
+    print(f"five_gaps: {result.messages}")
+    assert result.messages == [FIVE_GAPS]
+
+
+def test_ring_reaches_vss_through_met4(cases):
+    path = cases["met4_label"][0]
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(CELL)
+    layers = {(layout.get_info(index).layer, layout.get_info(index).datatype)
+              for index in layout.layer_indexes()
+              for shape in top.shapes(index).each(db.Shapes.STexts)
+              if guard_ring.net_name(shape.text_string) == "VSS"}
+    result = guard_ring.check(path, CELL)
+    print(f"met4_label: VSS labels on {sorted(layers)}, ring nets {result.ring_nets}")
+    assert layers == {(71, 5)}
+    assert result.ok
+    assert result.ring_nets == ["VSS"]
 
 
 def test_outer_ring_is_reported_when_it_passes(cases):

@@ -9,10 +9,11 @@ import klayout.db as db
 CELL = "ota_pair"
 
 # GDS layer numbers that carry labels
-LABEL_LAYERS = {"li1": 67, "met1": 68, "met2": 69}
+LABEL_LAYERS = {"li1": 67, "met1": 68, "met2": 69, "met4": 71}
 DATATYPES = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 
@@ -27,8 +28,12 @@ LI_WIDTH = 0.17
 MCON = 0.17
 MET1_WIDTH = 0.29
 VIA = 0.15
+VIA2 = 0.2
+VIA3 = 0.2
+STACK_WIDTH = 0.4
 SOURCE_DRAIN = 0.29
 DEVICE_SPACING = 0.6
+DEVICE_WIDTH = 2.0
 RING_WIDTH = LICON + 2 * TAP_ENCLOSES_LICON
 
 
@@ -40,8 +45,10 @@ class Ring:
     net: str = "VSS"
     contacts: str = "all"
     gap: float = 0.0
+    gaps: int = 1
     gap_layers: tuple = ("tap", "psdm", "licon")
     beside: int = 0
+    label_metal: str = "met1"
 
 
 @dataclass
@@ -54,6 +61,8 @@ class Variant:
     inn_on_gate: bool = True
     vss_stub: bool = False
     dummy_spacing: float = DEVICE_SPACING
+    right_dummy_net: str = "VDDA"
+    extra_dummy: tuple | None = None
 
 
 VARIANTS = {
@@ -81,6 +90,23 @@ VARIANTS = {
     "rings_vss_outer": Variant(rings=[Ring(net="VDDA"), Ring(margin=3.0)]),
     "rings_vdda_inner": Variant(rings=[Ring(net="VDDA"), Ring(margin=3.0, contacts="none")]),
     "rings_uncontacted_inner": Variant(rings=[Ring(contacts="none"), Ring(margin=3.0, net="VDDA")]),
+    # Add one floating dummy at each limit of the row and 1 nm past it. The row with
+    # both dummies runs from (0, -1) to (7.7, 1) um, and the extra dummy is 1.08 by 2 um
+    "dummy_overlap_y_at_limit": Variant(extra_dummy=(8.7, 0.0)),
+    "dummy_overlap_y_past_limit": Variant(extra_dummy=(8.7, 0.001)),
+    "dummy_above_at_limit": Variant(extra_dummy=(6.62, 3.0)),
+    "dummy_above_past_limit": Variant(extra_dummy=(6.62, 3.001)),
+    "dummy_overlap_x_at_limit": Variant(extra_dummy=(7.16, 2.0)),
+    "dummy_overlap_x_past_limit": Variant(extra_dummy=(7.161, 2.0)),
+    "dummy_right_at_limit": Variant(extra_dummy=(9.7, -1.0)),
+    "dummy_right_past_limit": Variant(extra_dummy=(9.701, -1.0)),
+    "dummy_left_at_limit": Variant(extra_dummy=(-3.08, -1.0)),
+    "dummy_left_past_limit": Variant(extra_dummy=(-3.081, -1.0)),
+    "dummy_below_at_limit": Variant(extra_dummy=(6.62, -5.0)),
+    "dummy_below_past_limit": Variant(extra_dummy=(6.62, -5.001)),
+    "dummy_gate_biased": Variant(right_dummy_net="BIAS"),
+    "five_gaps": Variant(rings=[Ring(gap=0.3, gaps=5)]),
+    "met4_label": Variant(rings=[Ring(label_metal="met4")]),
 }
 
 
@@ -160,17 +186,21 @@ def ring(drawing, cell, inner, spec, purpose):
         (outer[0], bottom, left, top),
         (right, bottom, outer[2], top),
     ]
-    # Cut the gap across the right side, halfway up
-    gap_bottom = (bottom + top) / 2 - spec.gap / 2
-    gap_top = gap_bottom + spec.gap
+    # Cut the gaps across the right side, evenly spaced up it
+    gaps = []
+    if spec.gap:
+        for number in range(1, spec.gaps + 1):
+            middle = (bottom * (spec.gaps + 1 - number) + top * number) / (spec.gaps + 1)
+            gap_bottom = middle - spec.gap / 2
+            gaps.append((gap_bottom, gap_bottom + spec.gap))
 
     def paint(layer, box, grow=0.0):
         x1, y1, x2, y2 = box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow
-        if spec.gap and layer in spec.gap_layers and box is sides[3]:
-            drawing.box(cell, layer, x1, y1, x2, gap_bottom - grow)
-            drawing.box(cell, layer, x1, gap_top + grow, x2, y2)
-        else:
-            drawing.box(cell, layer, x1, y1, x2, y2)
+        if layer in spec.gap_layers and box is sides[3]:
+            for gap_bottom, gap_top in gaps:
+                drawing.box(cell, layer, x1, y1, x2, gap_bottom - grow)
+                y1 = gap_top + grow
+        drawing.box(cell, layer, x1, y1, x2, y2)
 
     for side in sides:
         paint("tap", side)
@@ -192,9 +222,10 @@ def ring(drawing, cell, inner, spec, purpose):
         points += [(x, centre[1]), (x, centre[3])]
     for y in _positions(centre[1] + LICON_PITCH, centre[3] - LICON_PITCH, LICON_PITCH):
         points += [(centre[0], y), (centre[2], y)]
-    if spec.gap and "licon" in spec.gap_layers:
+    if "licon" in spec.gap_layers:
         points = [(x, y) for x, y in points
-                  if not (x == centre[2] and gap_bottom - LICON < y < gap_top + LICON)]
+                  if not (x == centre[2] and any(gap_bottom - LICON < y < gap_top + LICON
+                                                 for gap_bottom, gap_top in gaps))]
     if spec.contacts == "one":
         points = points[:1]
     if spec.contacts != "none":
@@ -203,16 +234,34 @@ def ring(drawing, cell, inner, spec, purpose):
     for x in (centre[0], centre[2]):
         for y in (centre[1], centre[3]):
             drawing.square(cell, "mcon", x, y, MCON)
-    drawing.label(cell, "met1", purpose, spec.net, (centre[0] + centre[2]) / 2, centre[1])
+    if spec.label_metal == "met1":
+        drawing.label(cell, "met1", purpose, spec.net, (centre[0] + centre[2]) / 2, centre[1])
+    else:
+        stack(drawing, cell, centre[0], centre[1], spec.net, purpose)
     return outer
+
+
+def stack(drawing, cell, x, y, net, purpose):
+    """Vias from met1 up to a labelled met4 stub, stepping left 1 um at each cut."""
+    # Offset every cut so that no via can stand in for another
+    steps = [x, x - 1.0, x - 2.0, x - 3.0]
+    half = STACK_WIDTH / 2
+    for number, (cut, size, metal) in enumerate((("via", VIA, "met2"), ("via2", VIA2, "met3"),
+                                                 ("via3", VIA3, "met4"))):
+        here, there = steps[number], steps[number + 1]
+        drawing.square(cell, cut, here, y, size)
+        drawing.box(cell, metal, there - half, y - half, here + half, y + half)
+    drawing.label(cell, "met4", purpose, net, steps[-1], y)
 
 
 def draw(variant):
     """The top cell of one variant, and the outer box of its first ring."""
     drawing = Drawing()
     top = drawing.layout.create_cell(CELL)
-    pair_cell, pair_width, pair_gate = pfet(drawing, "sky130_fd_pr__pfet_01v8_PAIR4A", 2, 2.0, 0.5)
-    dummy_cell, dummy_width, dummy_gate = pfet(drawing, "sky130_fd_pr__pfet_01v8_DUMMY4A", 1, 2.0, 0.5)
+    pair_cell, pair_width, pair_gate = pfet(drawing, "sky130_fd_pr__pfet_01v8_PAIR4A",
+                                            2, DEVICE_WIDTH, 0.5)
+    dummy_cell, dummy_width, dummy_gate = pfet(drawing, "sky130_fd_pr__pfet_01v8_DUMMY4A",
+                                               1, DEVICE_WIDTH, 0.5)
     purpose = variant.label_purpose
 
     # Place the row: dummy, INP device, INN device, dummy
@@ -230,8 +279,16 @@ def draw(variant):
     top.insert(db.DCellInstArray(pair_cell.cell_index(), db.DTrans(db.DVector(centres[2], 0.0))))
     top.insert(db.DCellInstArray(dummy_cell.cell_index(), db.DTrans(db.DVector(centres[3], 0.0))))
 
-    # Draw the shared nwell and its n+ tap below the row
+    # Place the extra dummy with its gate left floating
     nwell = (row_left - 1.3, -2.6, row_right + 1.3, 1.8)
+    if variant.extra_dummy:
+        left, bottom = variant.extra_dummy
+        place = db.DVector(left + dummy_width / 2, bottom + DEVICE_WIDTH / 2)
+        top.insert(db.DCellInstArray(dummy_cell.cell_index(), db.DTrans(place)))
+        nwell = (min(nwell[0], left - 1.0), min(nwell[1], bottom - 1.0),
+                 max(nwell[2], left + dummy_width + 1.0), max(nwell[3], bottom + DEVICE_WIDTH + 1.0))
+
+    # Draw the shared nwell and its n+ tap below the row
     drawing.box(top, "nwell", *nwell)
     tap_bottom, tap_top = -2.2, -2.2 + RING_WIDTH
     tap_y = (tap_bottom + tap_top) / 2
@@ -247,13 +304,16 @@ def draw(variant):
         drawing.square(top, "mcon", x, tap_y, MCON)
     drawing.label(top, "li1", purpose, "VDDA", (row_left + row_right) / 2, tap_y)
 
-    # Tie the dummy gates to VDDA around the row ends
+    # Tie the dummy gates around the row ends to the VDDA rail or to a labelled stub
     gate_y = dummy_gate[1]
-    for centre, outside in ((centres[0], -1.0), (centres[3], 1.0)):
+    for centre, outside, net in ((centres[0], -1.0, "VDDA"), (centres[3], 1.0, variant.right_dummy_net)):
         post = centre + outside
         drawing.box(top, "met1", min(centre, post) - 0.15, gate_y - 0.15,
                     max(centre, post) + 0.15, gate_y + 0.15)
-        drawing.box(top, "met1", post - 0.15, rail[1], post + 0.15, gate_y + 0.15)
+        if net == "VDDA":
+            drawing.box(top, "met1", post - 0.15, rail[1], post + 0.15, gate_y + 0.15)
+        else:
+            drawing.label(top, "met1", purpose, net, post, gate_y)
 
     # Bring INP up on met2 across the rings, INN on a met1 stub
     inp_x, inn_x = centres[1], centres[2]
