@@ -77,7 +77,7 @@ def test_tabulated_points_at_vgs(table):
                 print(f"{table.device} L = {length:g} um |Vds| = {vds:g} V Vgs = {vgs:.2f} V")
                 assert point["vds"] == vds
                 for name in FIELDS:
-                    assert point[name] == pytest.approx(expected[name], rel=1e-9), name
+                    assert point[name] == pytest.approx(expected[name], rel=1e-9, abs=0), name
 
 
 def test_tabulated_points_at_gm_id(table):
@@ -90,7 +90,7 @@ def test_tabulated_points_at_gm_id(table):
                 print(f"{table.device} L = {length:g} um |Vds| = {vds:g} V "
                       f"gm/Id = {curve['gm_id'][index]:.3f}")
                 for name in FIELDS:
-                    assert point[name] == pytest.approx(expected[name], rel=1e-9), name
+                    assert point[name] == pytest.approx(expected[name], rel=1e-9, abs=0), name
 
 
 def test_tabulated_points_at_id_per_um(table):
@@ -101,7 +101,7 @@ def test_tabulated_points_at_id_per_um(table):
                 expected = tabulated(table, length, index, vds)
                 print(f"{table.device} L = {length:g} um |Vds| = {vds:g} V Id/W = {density:.3e} A/um")
                 for name in FIELDS:
-                    assert point[name] == pytest.approx(expected[name], rel=1e-9), name
+                    assert point[name] == pytest.approx(expected[name], rel=1e-9, abs=0), name
 
 
 def test_default_vds_is_the_old_sweep(table):
@@ -126,7 +126,7 @@ def test_between_neighbours_in_vds(table, length):
                 assert_between(point, first, second, f"{method} at |Vds| = {vds} V")
                 for name in FIELDS:
                     blend = (1 - share) * getattr(first, name) + share * getattr(second, name)
-                    assert getattr(point, name) == pytest.approx(blend, rel=1e-9), name
+                    assert getattr(point, name) == pytest.approx(blend, rel=1e-9, abs=0), name
 
 
 def test_vds_limits(table):
@@ -268,6 +268,23 @@ def test_range_between_vds_is_the_overlap(tmp_path, order):
         table.at_gm_id(1.0, 26.0, vds=0.4)
 
 
+@pytest.mark.parametrize("order", ["late start at L = 1", "late start at L = 2"])
+def test_vgs_range_between_lengths_is_the_overlap(tmp_path, order):
+    gm_id = np.linspace(30.0, 2.0, 15)
+    path = synthetic_table(tmp_path, [(0.4, 1.0, gm_id), (0.4, 2.0, gm_id)])
+    # Start one curve's sweep at 0.3 V, the other at 0.2 V
+    data = json.loads(path.read_text())
+    late = 0 if order == "late start at L = 1" else 1
+    data["curves"][late]["vgs"] = list(np.linspace(0.3, 1.8, 15))
+    path.write_text(json.dumps(data))
+    table = load_table(tmp_path, "nfet", "tt")
+    print(f"{order}: Vgs from {table.vgs_range(1.5)[0]:g} to {table.vgs_range(1.5)[1]:g} V at L = 1.5 um")
+    assert table.vgs_range(1.5) == pytest.approx((0.3, 1.8))
+    table.at_vgs(1.5, 0.3)
+    with pytest.raises(ValueError, match=re.escape("Vgs = 0.25 V is outside the swept range 0.3 to 1.8 V")):
+        table.at_vgs(1.5, 0.25)
+
+
 def test_hump_branch_is_kept_per_vds(tmp_path):
     # Give the curve at 0.2 V a hump and the one at 0.6 V none
     hump = np.array([20.0, 24.0, 28.0, 26.0, 18.0, 16.0, 17.0, 17.5, 15.0, 10.0, 5.0, 2.0])
@@ -404,6 +421,38 @@ def test_damaged_table_names_path(tmp_path, damage):
     with pytest.raises(TableError, match=re.escape(str(path))) as error:
         load_table(tmp_path, "nfet", "tt")
     print(error.value)
+
+
+def test_equal_currents_are_refused(tmp_path):
+    data = json.loads((CASES / "nfet_tt.json").read_text())
+    curve = data["curves"][0]
+    curve["id_per_um"][6] = curve["id_per_um"][5]
+    path = tmp_path / "nfet_tt.json"
+    path.write_text(json.dumps(data))
+    print(f"Id/W {curve['id_per_um'][5]:g} A/um at points 5 and 6")
+    message = f"{path}: curve 0 (L = 0.5 um): id_per_um does not rise with vgs"
+    with pytest.raises(TableError, match=re.escape(message)):
+        load_table(tmp_path, "nfet", "tt")
+
+
+def test_lookup_divides_only_device_columns_by_width():
+    data = json.loads((CASES / "nfet_tt.json").read_text())
+    width = data["header"]["width_um"]
+    table = load_table(CASES, "nfet", "tt")
+    per_device = {"gm_per_um": "gm", "gds_per_um": "gds", "gmb_per_um": "gmb"}
+    as_written = {name: name for name in FIELDS if name not in per_device} | {"intrinsic_gain": "gain"}
+    for curve in data["curves"]:
+        length, vds = curve["length_um"], curve["vds"]
+        for index in (0, 16, len(curve["vgs"]) - 1):
+            point = table.at_vgs(length, curve["vgs"][index], vds=vds)
+            # Set abs to 0, since approx otherwise passes any two capacitances in fF
+            for name, column in as_written.items():
+                assert getattr(point, name) == pytest.approx(curve[column][index], rel=1e-9, abs=0), name
+            for name, column in per_device.items():
+                expected = curve[column][index] / width
+                assert getattr(point, name) == pytest.approx(expected, rel=1e-9, abs=0), name
+        print(f"L = {length:g} um |Vds| = {vds:g} V: cgs {point.cgs_per_um:.4e} F/um at Vgs = "
+              f"{point.vgs:g} V")
 
 
 def test_unknown_device_is_refused():

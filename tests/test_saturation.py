@@ -30,6 +30,25 @@ def test_margin_just_above_the_limit_passes():
     assert saturation.judge(found) == []
 
 
+# Use a limit of 1/16 V, since a margin equal to it is exact in binary
+EXACT_LIMIT = 0.0625
+
+
+def test_margin_exactly_at_the_limit_passes():
+    found = saturation.margins({"mpt_vds": -0.3125, "mpt_vdsat": -0.25}, devices=("MPT",))
+    print(f"MPT margin {found[0].margin!r} V at a limit of {EXACT_LIMIT!r} V")
+    assert found[0].margin == EXACT_LIMIT
+    assert saturation.judge(found, limit=EXACT_LIMIT) == []
+
+
+def test_margin_just_below_an_exact_limit_fails():
+    found = saturation.margins({"mpt_vds": -0.3125, "mpt_vdsat": -0.25, "mn1_vds": 0.310546875,
+                                "mn1_vdsat": 0.25}, devices=("MPT", "MN1"))
+    print(f"MN1 margin {found[1].margin!r} V at a limit of {EXACT_LIMIT!r} V")
+    assert found[1].margin == EXACT_LIMIT - 2 ** -9
+    assert [item.device for item in saturation.judge(found, limit=EXACT_LIMIT)] == ["MN1"]
+
+
 @pytest.mark.parametrize("order", [("MN1", "MN2"), ("MN2", "MN1")])
 def test_worst_device_in_either_order(order):
     values = _values({"MN1": 0.08, "MN2": 0.06})

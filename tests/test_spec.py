@@ -1,5 +1,6 @@
 """Tests of hone.spec and hone spec."""
 
+import errno
 import os
 import re
 import subprocess
@@ -374,3 +375,31 @@ def test_limits_empty_corner_array(tmp_path):
     with pytest.raises(spec.SpecError) as caught:
         spec.load_limits(path)
     assert caught.value.field == "corner"
+
+
+@pytest.mark.parametrize("option", ["--design", "--limits"])
+def test_unreadable_file_names_the_reason(option, tmp_path, monkeypatch, capsys):
+    # Reach the file through a file, since a folder has its own message and root reads any file
+    path = CASES / "garbled.toml" / "modulator.toml"
+    reason = os.strerror(errno.ENOTDIR)
+    load = spec.load_design if option == "--design" else spec.load_limits
+    with pytest.raises(spec.SpecError) as caught:
+        load(path)
+    assert (caught.value.field, caught.value.message) == ("file", reason)
+    files = {"--design": DESIGN, "--limits": LIMITS, option: path}
+    code, out, err, wrote = run_hone(tmp_path, monkeypatch, capsys, "spec",
+                                     "--design", str(files["--design"]), "--limits", str(files["--limits"]))
+    print(err.strip())
+    assert (code, out, wrote) == (2, "", False)
+    assert err == f"hone: error: {path}: file: {reason}\n"
+
+
+def test_limits_corner_unknown_field_is_ignored(tmp_path):
+    # Add params, a corner key of the sign-off format that HONE does not hold
+    text = LIMITS.read_text()
+    assert text.count('cap = "high"\n') == 1
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace('cap = "high"\n', 'cap = "high"\nparams = {vddio = 3.0}\n'))
+    limits = spec.load_limits(path)
+    print(f"corner[2]: {limits.corners[1]}")
+    assert limits.corners == spec.load_limits(LIMITS).corners
