@@ -1,0 +1,2 @@
+[dsm_ota
+tail_ua = 150

@@ -1,0 +1,49 @@
+"""Tests of hone netlist."""
+
+from pathlib import Path
+
+import pytest
+
+from hone import netlist
+from hone.cli import main
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "designs" / "modulator" / "sizes.toml"
+CASES = ROOT / "tests" / "cases" / "netlist"
+
+
+def written_files(folder):
+    return sorted(path for path in folder.rglob("*") if path.is_file())
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.toml", "no such sizes file"),
+    ("garbled.toml", "garbled.toml"),
+    ("missing_device.toml", "sizes of dsm_ota"),
+])
+def test_bad_sizes_exit_two(name, message, tmp_path, capsys):
+    out = tmp_path / "out"
+    code = main(["netlist", "--sizes", str(CASES / name), "--out", str(out)])
+    error = capsys.readouterr().err
+    print(f"exit {code}: {error.strip()}")
+    assert code == 2
+    assert error.startswith("hone: error: ") and message in error
+    assert written_files(tmp_path) == []
+
+
+def test_good_sizes_into_new_nested_folder(tmp_path, capsys):
+    out = tmp_path / "first" / "second"
+    code = main(["netlist", "--sizes", str(SIZES), "--out", str(out)])
+    print(f"exit {code}: {capsys.readouterr().out.strip()}")
+    assert code == 0
+    assert written_files(tmp_path) == [out / f"{cell}.spice" for cell in netlist.CELLS]
+
+
+@pytest.mark.parametrize("cell", netlist.CELLS)
+def test_netlist_ends_like_its_template(cell, tmp_path):
+    template = (netlist.TEMPLATES / f"{cell}.spice.j2").read_text()
+    text = netlist.write(SIZES, tmp_path, cells=(cell,))[0].read_text()
+    print(repr(text[-20:]))
+    assert template.endswith("\n")
+    assert text.endswith("\n") and not text.endswith("\n\n")
+    assert text.splitlines()[-1] == template.splitlines()[-1]
