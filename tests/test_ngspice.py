@@ -32,20 +32,20 @@ def test_mismatch_switch(mismatch, switch):
     assert found["mc_mm_switch"] == switch
 
 
-def test_failure_names_error_line(tmp_path):
-    deck = (CASES / "unknown_command.sp").read_text()
+def _failure(folder, name):
+    """The message of a run of a case deck that must fail."""
     with pytest.raises(SimulationError) as caught:
-        ngspice.run(deck, tmp_path, name="unknown_command")
-    message = str(caught.value)
-    print(message)
+        ngspice.run((CASES / f"{name}.sp").read_text(), folder, name=name)
+    print(caught.value)
+    return str(caught.value)
+
+
+def test_failure_names_error_line(tmp_path):
+    message = _failure(tmp_path, "unknown_command")
     assert "frobnicate: no such command available in ngspice" in message
     assert "exit code" not in message
 
 
 def test_failure_without_error_line_names_exit_code(tmp_path):
-    deck = (CASES / "quit_code.sp").read_text()
-    with pytest.raises(SimulationError) as caught:
-        ngspice.run(deck, tmp_path, name="quit_code")
-    message = str(caught.value)
-    print(message)
+    message = _failure(tmp_path, "quit_code")
     assert f"{tmp_path / 'quit_code.sp'}: exit code 3 (log " in message
