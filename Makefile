@@ -7,13 +7,14 @@ ENVIRONMENT = $(filter $(VENV_PYTHON),$(PYTHON))
 DESIGN ?= designs/modulator.toml
 SIZES = designs/modulator/sizes.toml
 SIGNOFF = signoff/modulator.toml
+CELLS = dsm_ota
 
-.PHONY: all build loop devices size netlist layout check-loop check-guard-ring signoff pending test clean
+.PHONY: all build loop devices size netlist layout extract merge check-loop check-guard-ring signoff pending test clean
 
 # Build what exists and sign it off
 all: build signoff
 
-build: loop netlist layout
+build: loop netlist layout merge
 
 # Create the virtual environment on first use
 $(VENV_PYTHON):
@@ -36,6 +37,14 @@ netlist: $(ENVIRONMENT)
 
 layout: netlist
 	$(HONE) layout --sizes $(SIZES) --out build
+
+# Extract from the layouts just drawn, with the merged key blanked so signoff doesn't return the old copy
+extract: layout
+	signoff extract $(SIGNOFF) $(CELLS) -D merged=
+
+# Merge parallel fingers for the benches
+merge: extract
+	$(HONE) merge $(CELLS)
 
 # Prove the NTF and STF of both Boser-Wooley solutions
 check-loop: $(ENVIRONMENT)

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from hone import spec
+from hone import merge, spec
 from hone.devices import command as devices
 from hone.checks import command as checks
 from hone import netlist
@@ -72,6 +72,7 @@ def parser():
     sizing.add_command(commands)
     netlist.add_command(commands)
     layouts.add_command(commands)
+    merge.add_command(commands)
     return parser
 
 

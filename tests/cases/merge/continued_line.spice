@@ -1,0 +1,6 @@
+* Two fingers, one written over a continuation line
+.subckt pair D G S B
+X0 D G S B sky130_fd_pr__nfet_01v8 ad=0.6 pd=4.2 as=0.3 ps=2.1
++ w=2 l=0.5
+X1 D G S B sky130_fd_pr__nfet_01v8 ad=0.6 pd=4.2 as=0.3 ps=2.1 w=2 l=0.5
+.ends pair

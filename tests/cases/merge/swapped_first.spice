@@ -1,0 +1,6 @@
+* Two fingers of one device, the first with drain and source swapped
+.subckt pair D G S B
+X0 S G D B sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.6 as=0.8 ps=5.0 w=2 l=0.5
+X1 D G S B sky130_fd_pr__nfet_01v8 ad=0.6 pd=4.2 as=0.3 ps=2.1 w=2 l=0.5
+C0 D S 1e-15
+.ends pair
