@@ -47,3 +47,17 @@ def test_netlist_ends_like_its_template(cell, tmp_path):
     assert template.endswith("\n")
     assert text.endswith("\n") and not text.endswith("\n\n")
     assert text.splitlines()[-1] == template.splitlines()[-1]
+
+
+def test_fingers_as_one_finger_width_with_m_and_mult():
+    device = {"type": "pfet_01v8", "w": 60.4, "l": 0.35, "nf": 8}
+    line = netlist.instance("MP1", "FOLDN", "INP", "TAIL", "TAIL", device)
+    print(line)
+    assert line == "XMP1 FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=7.550 l=0.350 m=8 mult=8"
+
+
+def test_one_finger_has_no_multiplier():
+    device = {"type": "nfet_01v8", "w": 3.064, "l": 2.0, "nf": 1}
+    line = netlist.instance("MNCT", "NBC", "VBNC", "VSS", "VSS", device)
+    print(line)
+    assert line == "XMNCT NBC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=3.060 l=2.000"

@@ -25,6 +25,22 @@ def load_sizes(path):
         raise NetlistError(f"{path}: {error}") from error
 
 
+def instance(name, drain, gate, source, bulk, device):
+    """One kit transistor as the extracted and merged netlists hold it.
+
+    A device of nf fingers is one finger's width on the layout's 10 nm step with m and mult set to
+    nf. The kit's threshold shift and mismatch depend on the width given, so the total width with nf
+    would simulate another device away from tt.
+    """
+    fingers = device["nf"]
+    finger = round(device["w"] / fingers, 2)
+    line = (f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{device['type']} "
+            f"w={finger:.3f} l={round(device['l'], 2):.3f}")
+    if fingers > 1:
+        line += f" m={fingers} mult={fingers}"
+    return line
+
+
 def render(cell, sizes):
     """Return the SPICE subcircuit of one cell."""
     if cell not in CELLS:
@@ -33,6 +49,7 @@ def render(cell, sizes):
         raise NetlistError(f"the sizes hold no table [{cell}]")
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    environment.globals["instance"] = instance
     template = environment.get_template(f"{cell}.spice.j2")
     try:
         return template.render(**sizes[cell])

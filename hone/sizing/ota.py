@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hone import ngspice
+from hone import netlist, ngspice
 from hone.devices import load_table
 
 # Channel lengths by role, in um. Sources are long for output resistance; the NMOS cascode is short
@@ -256,9 +256,7 @@ def bias_deck(sizes, corner):
     devices = sizes.devices
 
     def line(name, drain, gate, source, bulk):
-        device = devices[name]
-        return (f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{device['type']} "
-                f"w={device['w']:.3f} l={device['l']:.3f} nf={device['nf']}")
+        return netlist.instance(name, drain, gate, source, bulk, devices[name])
 
     body = "\n".join([
         "vdda vdda 0 {vdd}", "ibias vdda ibias 10u",
