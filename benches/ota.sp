@@ -41,6 +41,11 @@ op
 let current_ua = -i(vdda)*1e6
 echo "current_ua = $&current_ua"
 
+* read the input offset, which the closed loop holds across the inputs to within 1/(A beta)
+* Keep it in a shell variable, since the vector stays behind in this operating point's plot.
+let offset = v(inp) - v(inn)
+set offset = "$&offset"
+
 * loop gain
 ac dec 40 1e3 1e10
 let loop = -(v(returnp) - v(returnn))/(v(inp) - v(inn))
@@ -54,15 +59,16 @@ let phase_margin_deg = 180 + loop_phase
 echo "loop_ugf_mhz = $&loop_ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 
-* open-loop DC gain against differential output, from a fine input sweep
+* open-loop DC gain against differential output, from a fine input sweep about the offset
 * Span the sweep from the low-frequency open-loop gain so few points lie in hard saturation, where every
 * point of ngspice's DC sweep falls back on gmin stepping.
 let span = 2.5/mag(open[0])
-let start = -span
+let start = $offset - span
+let stop = $offset + span
 let step = span/200
 alter vfeedback dc=0
 option reltol=1e-6 vntol=1e-10 abstol=1e-13
-dc vdifference $&start $&span $&step
+dc vdifference $&start $&stop $&step
 let outputs = v(outp) - v(outn)
 let gain = deriv(outputs)
 meas dc input_zero when outputs=0

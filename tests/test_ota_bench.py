@@ -8,6 +8,8 @@ import pytest
 from hone import benches, ngspice
 
 STAND_IN = "tests/cases/ota_bench/ideal_ota.spice"
+OFFSETS = {"plus_3mv": "tests/cases/ota_bench/offset_plus_3mv.spice",
+           "minus_3mv": "tests/cases/ota_bench/offset_minus_3mv.spice"}
 CORNER = ngspice.Corner("tt", "tt", 1.8, 27)
 GM, RO, VSAT, POLE, BETA, LOAD = 1e-3, 1e6, 1e-3, 1e9, 0.83, 0.6e-12
 
@@ -52,3 +54,13 @@ def test_swing(figures):
 def test_current(figures):
     # 1.8 V across 6 kOhm
     assert figures["current_ua"] == pytest.approx(300.0, rel=0.001)
+
+
+@pytest.mark.parametrize("offset", OFFSETS, ids=list(OFFSETS))
+def test_swing_and_gain_under_offset(figures, offset, tmp_path):
+    # Shift the output's zero by 3 mV, past the 2.5 mV half span of a sweep about zero input
+    shifted = benches.run("ota", CORNER, [STAND_IN, OFFSETS[offset]], tmp_path)
+    print(f"{offset}: input_zero {shifted['input_zero']:.6g} V, swing_v {shifted['swing_v']:.6g} V, "
+          f"gain_db {shifted['gain_db']:.6g}")
+    assert shifted["swing_v"] == pytest.approx(figures["swing_v"], rel=0.01)
+    assert shifted["gain_db"] == pytest.approx(figures["gain_db"], abs=0.01)
