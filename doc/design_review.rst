@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-This table follows the twelve findings of the design review of the architecture, and the cases of the
-second review of the plan, through the project. For each it gives the failing case, its severity, the fix
+This table follows the findings of the design review of the architecture, and the cases of the
+second review of the plan, through the project. Findings 13 to 16 bear on the integrators and the
+comparator and are not in the table yet. For each it gives the failing case, its severity, the fix
 and the test or run that covers it. Where the part that the finding bears on is not built yet, the table
 names that part and says that no test covers the finding yet. The figures in the failing cases are the
 reviewers' own, from the runs that the design review describes.
@@ -103,6 +104,41 @@ Findings of the design review
      - The loop study, ``.venv/bin/python -m hone.loop.study zeros``, gives the behavioural reference
        of the row from eight averaged frames against single frames (doc/loop.md, section "Zero
        gain"). The zeros bench comes with the assembled modulator.
+   * - 17
+     - The extracted netlists would not fit the benches into CI: Magic's netlist of dsm_ota holds each
+       of its 217 fingers as a device, its DC sweep fell back on gmin stepping at every point, and
+       an input offset of 1.1 mV from the wiring moved the swing figure out of the OTA bench's sweep.
+     - serious (budget)
+     - Every cell is extracted with capacitance only and simulated from a merged copy with one kit
+       device for each group of parallel fingers. The netlist with wire resistance is compared once,
+       outside CI. The OTA bench reads the input offset first and centres its DC sweep on it.
+     - tests/test_merge.py tests the merge. tests/test_merged_netlist.py::test_merged_netlist_simulates_as_magic_netlist
+       runs the OTA bench at ss_hot on the merged copy and on Magic's netlist and fails if a figure
+       differs by more than 0.01 %. tests/test_ota_bench.py::test_swing_and_gain_under_offset gives
+       the stand-in OTA an offset of +3 mV and -3 mV and fails unless the swing stays within 1 %.
+       doc/wire_resistance.md records the OTA figures on the resistance netlist and the spec check's
+       time before and after the merge.
+   * - 18
+     - A merge that summed the finger widths into one device with nf set to the count changed the
+       devices away from tt, since the kit's threshold shift and NMOS mismatch depend on the width
+       given.
+     - serious
+     - Each group keeps the finger's width, with ``m`` and ``mult`` set to the count. The schematic
+       netlists that hone writes and the sizing's own decks use the same form.
+     - tests/test_merge.py::test_swapped_second_finger_merges_on_the_first_finger_sides and
+       ::test_unlike_fingers_stay_apart check the width, length and counts of the merged devices.
+       tests/test_netlist.py::test_fingers_as_one_finger_width_with_m_and_mult checks the schematic
+       form. The second simulation of finding 17 runs at ss_hot, away from tt.
+   * - 19
+     - With the ``extracted`` key set, ``signoff extract`` returns the project's own file, which is
+       missing on a clean clone and stale after a layout change.
+     - serious (flow)
+     - ``make build`` extracts with ``-D merged=``, which blanks the key, then merges. The
+       no_guard_ring fault rebuilds through ``make build``. The resistance run uses ``-D merged=`` too.
+     - tests/test_merged_netlist.py::test_wider_wire_changes_merged_wiring widens one wire of the OTA
+       layout in a copy, runs ``make build`` and fails unless the wiring capacitance of the merged
+       copy changes. The resistance run in doc/wire_resistance.md quotes the resistor count of its
+       pex item.
 
 Cases of the second review
 --------------------------

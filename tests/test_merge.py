@@ -24,23 +24,18 @@ def _parameters(words):
     return dict(word.split("=") for word in words[6:])
 
 
-def test_swapped_second_finger_merges_on_the_first_finger_sides():
-    devices = _devices(_merged("swapped_fingers.spice"))
+# Expect the mean of each side, with the swapped finger's areas taken on the group's other side
+@pytest.mark.parametrize("name, terminals, drain_side, source_side", [
+    ("swapped_fingers.spice", ["X0", "D", "G", "S", "B"], ("0.7", "4.6"), ("0.35", "2.35")),
+    ("swapped_first.spice", ["X0", "S", "G", "D", "B"], ("0.35", "2.35"), ("0.7", "4.6")),
+], ids=["second_swapped", "first_swapped"])
+def test_swapped_fingers_merge_on_the_first_finger_sides(name, terminals, drain_side, source_side):
+    devices = _devices(_merged(name))
     assert len(devices) == 1
     words = devices[0]
-    assert words[:6] == ["X0", "D", "G", "S", "B", "sky130_fd_pr__nfet_01v8"]
-    # Mean of each side, with X1's source area on D: ad (0.6 + 0.8)/2, as (0.3 + 0.4)/2
-    assert _parameters(words) == {"ad": "0.7", "pd": "4.6", "as": "0.35", "ps": "2.35", "w": "2",
-                                  "l": "0.5", "m": "2", "mult": "2"}
-
-
-def test_swapped_first_finger_merges_on_its_own_sides():
-    devices = _devices(_merged("swapped_first.spice"))
-    assert len(devices) == 1
-    words = devices[0]
-    assert words[:6] == ["X0", "S", "G", "D", "B", "sky130_fd_pr__nfet_01v8"]
-    assert _parameters(words) == {"ad": "0.35", "pd": "2.35", "as": "0.7", "ps": "4.6", "w": "2",
-                                  "l": "0.5", "m": "2", "mult": "2"}
+    assert words[:6] == terminals + ["sky130_fd_pr__nfet_01v8"]
+    assert _parameters(words) == {"ad": drain_side[0], "pd": drain_side[1], "as": source_side[0],
+                                  "ps": source_side[1], "w": "2", "l": "0.5", "m": "2", "mult": "2"}
 
 
 def test_other_lines_pass_unchanged():

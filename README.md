@@ -18,6 +18,7 @@ sign-off command `signoff`. HONE does not install `signoff`; the project needs i
 |---|---|
 | `make` | writes build/loop.json, builds the netlists and layouts of every cell and runs `signoff run signoff/modulator.toml` |
 | `make loop` | solves, places the NTF zeros and range-scales the loop into build/loop.json |
+| `make build` | writes build/loop.json and every cell's netlist, layout, extracted netlist and merged netlist |
 | `make test` | builds the device tables, netlists and layouts, runs the tests and signoff, then prints the open items of signoff/pending |
 
 On first use, both create the virtual environment `.venv` inside the clone and install HONE with its
@@ -40,11 +41,33 @@ Each stage reads files and writes files, so you can rerun one alone with `.venv/
 | `hone size` | the design, the OTA rows of signoff/modulator.toml, build/devices/ | designs/modulator/sizes.toml (committed, generated) |
 | `hone netlist` | the sizes | build/netlist/CELL.spice from the jinja2 templates in hone/netlist/templates |
 | `hone layout` | the sizes | build/layout/CELL.tcl, then build/gds/CELL.gds through Magic |
+| `hone merge CELL` | build/extracted/CELL.spice | build/merged/CELL.spice, one kit device for each group of parallel fingers |
 | `hone check guard-ring` | a GDS | PASS or FAIL for the p+ ring around the OTA input pair |
 
 `make size` reruns the device tables and the sizing and rewrites the committed sizes file. Commit it
 with the change that moved it. `make test` sizes again into a scratch file and fails on the first line
 that differs from the committed file.
+
+## Extracted netlists
+
+The benches simulate a merged copy of each cell's extracted netlist. Magic's netlist holds every
+finger as its own device, and the merged copy holds one device for each group of parallel fingers. `make build` takes Magic's netlist with
+`signoff extract signoff/modulator.toml CELL -D merged=` into build/extracted/, then `hone merge`
+writes build/merged/CELL.spice, which signoff/modulator.toml names as the extracted netlist. Keep the
+`-D merged=` when you extract by hand. Without it `signoff extract` returns the merged copy that is
+already there, which is missing on a clean clone and stale after a layout change.
+
+The merge joins fingers with the same gate, bulk, model, width and length whose drain and source
+are the same two nets in either order. Each group keeps the finger's width and length, takes the
+mean of the fingers' drain and source areas and perimeters, and sets `m` and `mult` to the finger
+count. `m` multiplies the device and `mult` enters the kit's mismatch term. The schematic netlists
+write every device of more than one finger in the same form, so sizing, schematic and extracted runs
+use the same kit terms at every corner. Summing the widths into one device would change the kit's
+threshold shift and mismatch, which depend on the width given. Wiring capacitors and every other line
+pass through unchanged.
+
+The netlist with wire resistance is run outside CI. doc/wire_resistance.md gives its command and
+figures.
 
 ## The loop
 
@@ -83,7 +106,9 @@ array with dummies, in its own well tied to its source, inside a p+ ring on VSS.
 | VSS | ground | Common ground |
 
 Its bench, benches/ota.sp, gives it the first integrator's feedback factor (0.83) and load (0.6 pF per
-output) with an ideal common-mode loop. The rows are the design's own budget in signoff/modulator.toml.
+output) with an ideal common-mode loop. It reads the input offset from the closed-loop operating point
+first and centres its open-loop DC sweep on it, so an offset from wiring or mismatch keeps both
+half-gain points of the swing inside the sweep. The rows are the design's own budget in signoff/modulator.toml.
 
 | Row | Limit |
 |---|---|
