@@ -125,7 +125,7 @@ Findings of the design review
      - serious
      - Each group keeps the finger's width, with ``m`` and ``mult`` set to the count. The schematic
        netlists that hone writes and the sizing's own decks use the same form.
-     - tests/test_merge.py::test_swapped_second_finger_merges_on_the_first_finger_sides and
+     - tests/test_merge.py::test_swapped_fingers_merge_on_the_first_finger_sides and
        ::test_unlike_fingers_stay_apart check the width, length and counts of the merged devices.
        tests/test_netlist.py::test_fingers_as_one_finger_width_with_m_and_mult checks the schematic
        form. The second simulation of finding 17 runs at ss_hot, away from tt.
