@@ -76,6 +76,30 @@ def test_largest_by_input_family(order):
         scaling.largest(table, "ramp")
 
 
+def test_scaling_sine_is_the_bench_tone():
+    # The bench's tone is 7/2048 of the sample rate, bin 56 of 16384
+    for name, u in scaling.scaling_inputs().items():
+        if name.startswith("sine"):
+            spectrum = np.abs(np.fft.rfft(u))
+            print(f"{name}: largest bin {spectrum.argmax()} of {u.size}")
+            assert spectrum.argmax() / u.size == 7 / 2048
+
+
+def test_case_label_names_the_spread_of_b(monkeypatch):
+    used, original = [], simulate.boser_wooley
+
+    def recorded(u, a1, a2, b, g=0.0, start=(0.0, 0.0)):
+        used.append(b)
+        return original(u, a1, a2, b, g, start)
+
+    monkeypatch.setattr(simulate, "boser_wooley", recorded)
+    table = scaling.case_peaks(1, 1, 2, 0, spreads=(0.99, 1.01), inputs={"dc": np.full(512, 0.5)})
+    cases = [row.case for row in table]
+    print(list(zip(cases, used)))
+    assert cases == ["dc, b x 0.99, resonator off", "dc, b x 1.01, resonator off"] * 2
+    assert used == pytest.approx([1.98, 2.02] * 2, rel=1e-15)
+
+
 def test_peaks_take_the_resonator_off_too():
     u = {"dc": np.full(4096, 0.708)}
     first, second = scaling.peaks(1, 1, 2, 0.05, spreads=(1.0,), inputs=u)
@@ -131,6 +155,18 @@ def test_least_sampling_capacitor(design, units, least):
     scaled = scaling.scale(changed, design.osr, design.full_scale_v)
     options = scaling.candidates(changed, design.osr, scaled)
     assert min(capacitors.cs1 for capacitors in options) == least
+
+
+# CS1 = 9 takes CI1 = ceil(9/2) = 5, so a1 = 1.8 sits exactly on 0.9 of a target of 2 in binary
+@pytest.mark.parametrize("target, kept", [(2.0, True), (math.nextafter(2.0, 3.0), False)],
+                         ids=["a1 at the least use", "a1 just past the least use"])
+def test_least_use_of_a1(design, target, kept):
+    assert scaling.LEAST_USE * 2.0 == 9 / 5
+    options = scaling.candidates(design.loop, design.osr, (target, 0.5, 0.0, 0.0))
+    pairs = sorted({(capacitors.cs1, capacitors.ci1) for capacitors in options})
+    print(f"a1 target {target!r}: CS1 and CI1 {pairs}")
+    assert ((9, 5) in pairs) == kept
+    assert (8, 4) in pairs and (10, 5) in pairs
 
 
 @pytest.mark.parametrize("limit, fails", [(1.0, False), (1.0 - 1e-9, True)],
@@ -204,6 +240,22 @@ def test_loop_against_hand_figures(loop):
     # The architecture's plan: a1 of about 0.16 and a2 of about 0.5
     assert coefficients["a1"] == pytest.approx(0.16, rel=0.1)
     assert coefficients["a2"] == pytest.approx(0.5, rel=0.1)
+
+
+def test_loop_realises_the_committed_capacitors_and_peaks(loop):
+    capacitors, swing = loop["capacitors"], loop["swing"]
+    units = {**capacitors["integrator1"], **capacitors["integrator2"]}
+    cg = units.pop("CG_f")
+    print(f"units {units}, CG {cg:.4g} F, peaks {swing['inputs']}")
+    assert units == {"CS1": 8, "CI1": 52, "CS2": 3, "CB": 1, "CI2": 6}
+    assert cg == pytest.approx(21.5e-15, abs=0.05e-15)
+    assert (swing["integrator1"]["peak_v"], swing["integrator2"]["peak_v"]) == \
+        pytest.approx((0.439, 0.397), rel=0.01)
+    # Hold each input family too, since a sine off the bench's bin moves only its own peaks
+    expected = {"sine": (0.439, 0.397), "dc +": (0.437, 0.397), "dc -": (0.437, 0.397)}
+    for family, peaks in expected.items():
+        found = swing["inputs"][family]
+        assert (found["integrator1_v"], found["integrator2_v"]) == pytest.approx(peaks, rel=0.01), family
 
 
 def test_loop_ntf_at_the_quantizer_gain(loop):

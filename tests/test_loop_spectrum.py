@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from hone.loop.simulate import boser_wooley, tone
-from hone.loop.spectrum import SpectrumError, band_edge, band_powers, power_spectrum, sndr_db
+from hone.loop import study
+from hone.loop.spectrum import SpectrumError, band_edge, band_powers, power_spectrum, sndr_db, tone_bin
 
 # Match the SNDR bench: 2048 points, OSR 32, -6 dBFS on bin 7 after 64 lead clocks
 POINTS = 2048
@@ -100,6 +101,26 @@ def test_band_edge_bins_accepted(signal_bin):
     signal, noise = band_powers(sine(POINTS, signal_bin, AMPLITUDE), POINTS, signal_bin, OSR)
     print(f"bin {signal_bin}: signal {signal:.6e}, noise {noise:.3e}")
     assert signal == pytest.approx((AMPLITUDE * POINTS) ** 2 * 3 / 32, rel=1e-9)
+
+
+# The band edge N/64 over 3 gives the highest bin tried: 10, the square 9, the square 25 and the least bin 3
+@pytest.mark.parametrize("points, expected", [(2048, 7), (1728, 7), (4800, 23), (576, 3)])
+def test_tone_bin_is_the_largest_prime_with_its_third_harmonic_in_band(points, expected):
+    found = tone_bin(points, OSR)
+    print(f"{points} points at OSR {OSR}: bin {found}, band edge {band_edge(points, OSR)}")
+    assert found == expected
+    assert 3 * found <= band_edge(points, OSR)
+
+
+def test_bench_bin_is_the_tone_bin():
+    assert study.BENCH_BIN == tone_bin(study.BENCH_FRAME, study.OSR) == SIGNAL_BIN
+
+
+def test_tone_bin_below_the_least_bin_fails():
+    # 512 points leave a band edge of 8, so the highest bin tried is 2, below the least signal bin 3
+    with pytest.raises(SpectrumError, match="512 points at OSR 32 leave no prime bin from 3 up") as raised:
+        tone_bin(512, OSR)
+    print(f"rejected: {raised.value}")
 
 
 def bitstream(points=POINTS):
