@@ -4,8 +4,9 @@ import math
 
 import numpy as np
 import pytest
+import sympy
 
-from hone.loop import study
+from hone.loop import spectrum, study, topology
 
 # Five frames around the row limit, unsorted
 FRAMES = [59.0, 56.0, 58.0, 60.0, 57.0]
@@ -63,6 +64,14 @@ def test_paired_difference():
         study.paired_difference([1.0, 2.0, 3.0], [1.0, 2.0])
 
 
+def test_paired_difference_of_two_pairs_and_of_one():
+    mean, error = study.paired_difference([1.0, 3.0], [0.0, 1.0])
+    print(f"two pairs: mean {mean}, standard error {error}")
+    assert (mean, error) == pytest.approx((1.5, 0.5))
+    with pytest.raises(ValueError, match="at least two"):
+        study.paired_difference([1.0], [0.0])
+
+
 def test_all_corners_pass():
     print(f"0.9 per frame -> {study.all_corners_pass(0.9):.3f} at three corners")
     assert study.all_corners_pass(0.9) == pytest.approx(0.729)
@@ -77,6 +86,62 @@ def test_averaged_sndr_sums_powers_not_decibels():
     assert averaged == pytest.approx(10 * math.log10(2 / 0.11))
     with pytest.raises(ValueError):
         study.averaged_sndr_db([[1.0, 0.0]])
+
+
+def test_averaged_sndr_of_one_frame_and_of_none():
+    assert study.averaged_sndr_db([[1.0, 0.01]]) == pytest.approx(20.0)
+    with pytest.raises(ValueError, match="rows of signal and noise"):
+        study.averaged_sndr_db(np.zeros((0, 2)))
+
+
+def test_bench_input_is_one_frame_after_the_lead():
+    u = study.bench_input()
+    print(f"{u.size} samples, first {u[:3]}")
+    assert u.size == study.BENCH_LEAD + study.BENCH_FRAME == 2112
+    frame = u[study.BENCH_LEAD:]
+    assert np.abs(np.fft.rfft(frame)).argmax() == study.BENCH_BIN
+    assert np.abs(frame).max() == pytest.approx(study.BENCH_AMPLITUDE, rel=1e-3)
+
+
+def test_scatter_section_prints_the_sndr_of_its_frames(monkeypatch, capsys):
+    # Shrink the section to three evaluation frames and a grid of two points
+    monkeypatch.setattr(study, "EVALUATION_FRAMES", 3)
+    monkeypatch.setattr(study, "SELECTION_FRAMES", 2)
+    monkeypatch.setattr(study, "ZERO_SHARES", (1.0,))
+    monkeypatch.setattr(study, "FEEDBACK_RATIOS", (2.0, 2.2))
+    study.scatter_section(None)
+    printed = capsys.readouterr().out
+    print(printed)
+
+    # Work out the figures of the split runs from their frames
+    reference = study.Loop("", *study.REFERENCE_POINT)
+    evaluation = study.draw(3, study.EVALUATION_SEED, study.start_peaks())
+    u = study.bench_input()
+    for name, starts, changes in (("random starts, no changes", evaluation.starts, np.ones((3, 3))),
+                                  ("start at rest, changes", np.zeros((3, 2)), evaluation.changes)):
+        figures = [spectrum.sndr_db(reference.run(u, start, change).bits[study.BENCH_LEAD:],
+                                    study.BENCH_FRAME, study.BENCH_BIN, study.OSR)
+                   for start, change in zip(starts, changes)]
+        line = f"optimised zeros, {name}: mean {np.mean(figures):.2f} dB, sigma {np.std(figures, ddof=1):.2f} dB"
+        assert line in printed
+
+
+def test_silva_section_loops_have_second_order_noise_shaping(monkeypatch, capsys):
+    second_order = (1 - topology.w) ** 2
+    silva = topology.silva_steensgaard(*study.SILVA_COEFFICIENTS)
+    boser = topology.boser_wooley(*study.BOSER_COEFFICIENTS)
+    print(f"Silva-Steensgaard NTF {silva.ntf}, STF {silva.stf}; Boser-Wooley NTF {boser.ntf}")
+    assert sympy.simplify(silva.ntf - second_order) == 0
+    assert sympy.simplify(silva.stf - 1) == 0
+    assert sympy.simplify(boser.ntf - second_order) == 0
+
+    # Print the same NTF in the section, run on two bench frames
+    monkeypatch.setattr(study, "SILVA_RUNS", 2)
+    study.silva_section(None)
+    model = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("linear model"))
+    print(model)
+    assert f"Silva-Steensgaard with c1 = 2, c2 = 1 has NTF {sympy.factor(second_order)} " in model
+    assert f"Boser-Wooley with b = 2 has NTF {sympy.factor(second_order)} " in model
 
 
 def test_draws_repeat_with_the_seed():

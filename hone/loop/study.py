@@ -53,7 +53,9 @@ WINDOW_RUNS = 300
 WINDOW_SEED = 6
 WINDOW_MARGIN_DB = 10.0
 
-# Loop-filter input
+# Loop-filter input of two loops with NTF (1-z^-1)^2: a1, a2, c1, c2 and a1, a2, b, g
+SILVA_COEFFICIENTS = (1, 1, 2, 1)
+BOSER_COEFFICIENTS = (1, 1, 2, 0)
 NEIGHBOUR_BINS = 16
 SILVA_RUNS = 300
 SILVA_SEED = 5
@@ -376,14 +378,15 @@ def _filter_tone(run, u, lead, signal_bin):
 
 def silva_section(arguments):
     """Tone in the loop-filter input of the Silva-Steensgaard and Boser-Wooley loops."""
-    silva = topology.silva_steensgaard(1, 1, 2, 1)
-    boser = topology.boser_wooley(1, 1, 2, 0)
-    print(f"linear model with a1 = a2 = 1. Silva-Steensgaard with c1 = 2, c2 = 1 has NTF {silva.ntf} "
-          f"and U to U - V {silva.filter_stf}. Boser-Wooley with b = 2 has NTF {boser.ntf} and U to U - V "
-          f"{boser.filter_stf}.")
-    loops = (("Silva-Steensgaard", lambda u, start: simulate.silva_steensgaard(u, 1, 1, 2, 1, start)),
-             ("Boser-Wooley", lambda u, start: simulate.boser_wooley(u, 1, 1, 2, 0, start)))
-    quantizer_inputs = {"Silva-Steensgaard": lambda u, run: u + 2 * run.states[:, 0] + run.states[:, 1],
+    a1, a2, c1, c2 = SILVA_COEFFICIENTS
+    silva = topology.silva_steensgaard(*SILVA_COEFFICIENTS)
+    boser = topology.boser_wooley(*BOSER_COEFFICIENTS)
+    print(f"linear model with a1 = {a1}, a2 = {a2}. Silva-Steensgaard with c1 = {c1}, c2 = {c2} has NTF {silva.ntf} "
+          f"and U to U - V {silva.filter_stf}. Boser-Wooley with b = {BOSER_COEFFICIENTS[2]} has NTF "
+          f"{boser.ntf} and U to U - V {boser.filter_stf}.")
+    loops = (("Silva-Steensgaard", lambda u, start: simulate.silva_steensgaard(u, *SILVA_COEFFICIENTS, start)),
+             ("Boser-Wooley", lambda u, start: simulate.boser_wooley(u, *BOSER_COEFFICIENTS, start)))
+    quantizer_inputs = {"Silva-Steensgaard": lambda u, run: u + c1 * run.states[:, 0] + c2 * run.states[:, 1],
                         "Boser-Wooley": lambda u, run: run.states[:, 1]}
 
     # Run each loop from rest on a long frame and on the bench frame
