@@ -45,6 +45,15 @@ def test_other_lines_pass_unchanged():
         [line for line in source if not line.startswith("X")]
 
 
+def test_commented_fingers_pass_unchanged():
+    commented = _merged("commented_fingers.spice").splitlines()
+    comments = [line for line in (CASES / "commented_fingers.spice").read_text().splitlines()
+                if line.startswith("*")]
+    assert [line for line in commented if line.startswith("*")] == comments
+    assert [line for line in commented if not line.startswith("*")] == \
+        [line for line in _merged("swapped_fingers.spice").splitlines() if not line.startswith("*")]
+
+
 def test_unlike_fingers_stay_apart():
     devices = _devices(_merged("unlike_fingers.spice"))
     assert [words[0] for words in devices] == ["X0", "X1", "X2", "X3", "X4", "X5"]
@@ -78,16 +87,31 @@ def test_finger_with_m_already_fails():
         merge.merge(line)
 
 
-def test_command_writes_the_merged_copy(tmp_path, capsys):
+def _extracted_pair(tmp_path):
     extracted = tmp_path / "extracted"
     extracted.mkdir()
     (extracted / "pair.spice").write_text((CASES / "swapped_fingers.spice").read_text())
+    return extracted
+
+
+def test_command_writes_the_merged_copy(tmp_path, capsys):
+    extracted = _extracted_pair(tmp_path)
     code = main(["merge", "pair", "--extracted", str(extracted), "--out", str(tmp_path / "merged")])
     output = capsys.readouterr().out
     print(f"exit {code}: {output.strip()}")
     assert code == 0
     assert "2 fingers as 1 devices" in output
     assert (tmp_path / "merged" / "pair.spice").read_text() == _merged("swapped_fingers.spice")
+
+
+def test_command_makes_a_nested_output_folder(tmp_path, capsys):
+    extracted = _extracted_pair(tmp_path)
+    out = tmp_path / "two" / "levels"
+    code = main(["merge", "pair", "--extracted", str(extracted), "--out", str(out)])
+    printed = capsys.readouterr()
+    print(f"exit {code}: {printed.out.strip()} {printed.err.strip()}")
+    assert (code, printed.err) == (0, "")
+    assert (out / "pair.spice").read_text() == _merged("swapped_fingers.spice")
 
 
 def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
