@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from hone.loop.simulate import boser_wooley, tone
 from hone.loop import study
+from hone.loop.simulate import boser_wooley, tone
 from hone.loop.spectrum import SpectrumError, band_edge, band_powers, power_spectrum, sndr_db, tone_bin
 
 # Match the SNDR bench: 2048 points, OSR 32, -6 dBFS on bin 7 after 64 lead clocks
@@ -103,7 +103,7 @@ def test_band_edge_bins_accepted(signal_bin):
     assert signal == pytest.approx((AMPLITUDE * POINTS) ** 2 * 3 / 32, rel=1e-9)
 
 
-# The band edge N/64 over 3 gives the highest bin tried: 10, the square 9, the square 25 and the least bin 3
+# Start the search at bin 10, at the squares 9 and 25, and at the least signal bin 3
 @pytest.mark.parametrize("points, expected", [(2048, 7), (1728, 7), (4800, 23), (576, 3)])
 def test_tone_bin_is_the_largest_prime_with_its_third_harmonic_in_band(points, expected):
     found = tone_bin(points, OSR)

@@ -105,7 +105,8 @@ def test_bench_input_is_one_frame_after_the_lead():
 
 def test_scatter_section_prints_the_sndr_of_its_frames(monkeypatch, capsys):
     # Shrink the section to three evaluation frames and a grid of two points
-    monkeypatch.setattr(study, "EVALUATION_FRAMES", 3)
+    count = 3
+    monkeypatch.setattr(study, "EVALUATION_FRAMES", count)
     monkeypatch.setattr(study, "SELECTION_FRAMES", 2)
     monkeypatch.setattr(study, "ZERO_SHARES", (1.0,))
     monkeypatch.setattr(study, "FEEDBACK_RATIOS", (2.0, 2.2))
@@ -115,15 +116,15 @@ def test_scatter_section_prints_the_sndr_of_its_frames(monkeypatch, capsys):
 
     # Work out the figures of the split runs from their frames
     reference = study.Loop("", *study.REFERENCE_POINT)
-    evaluation = study.draw(3, study.EVALUATION_SEED, study.start_peaks())
+    evaluation = study.draw(count, study.EVALUATION_SEED, study.start_peaks())
     u = study.bench_input()
-    for name, starts, changes in (("random starts, no changes", evaluation.starts, np.ones((3, 3))),
-                                  ("start at rest, changes", np.zeros((3, 2)), evaluation.changes)):
+    for name, starts, changes in (("random starts, no changes", evaluation.starts, np.ones((count, 3))),
+                                  ("start at rest, changes", np.zeros((count, 2)), evaluation.changes)):
         figures = [spectrum.sndr_db(reference.run(u, start, change).bits[study.BENCH_LEAD:],
                                     study.BENCH_FRAME, study.BENCH_BIN, study.OSR)
                    for start, change in zip(starts, changes)]
-        line = f"optimised zeros, {name}: mean {np.mean(figures):.2f} dB, sigma {np.std(figures, ddof=1):.2f} dB"
-        assert line in printed
+        assert (f"optimised zeros, {name}: mean {np.mean(figures):.2f} dB, "
+                f"sigma {np.std(figures, ddof=1):.2f} dB") in printed
 
 
 def test_silva_section_loops_have_second_order_noise_shaping(monkeypatch, capsys):

@@ -381,9 +381,9 @@ def silva_section(arguments):
     a1, a2, c1, c2 = SILVA_COEFFICIENTS
     silva = topology.silva_steensgaard(*SILVA_COEFFICIENTS)
     boser = topology.boser_wooley(*BOSER_COEFFICIENTS)
-    print(f"linear model with a1 = {a1}, a2 = {a2}. Silva-Steensgaard with c1 = {c1}, c2 = {c2} has NTF {silva.ntf} "
-          f"and U to U - V {silva.filter_stf}. Boser-Wooley with b = {BOSER_COEFFICIENTS[2]} has NTF "
-          f"{boser.ntf} and U to U - V {boser.filter_stf}.")
+    print(f"linear model with a1 = {a1}, a2 = {a2}. Silva-Steensgaard with c1 = {c1}, c2 = {c2} has NTF "
+          f"{silva.ntf} and U to U - V {silva.filter_stf}. Boser-Wooley with b = {BOSER_COEFFICIENTS[2]} has "
+          f"NTF {boser.ntf} and U to U - V {boser.filter_stf}.")
     loops = (("Silva-Steensgaard", lambda u, start: simulate.silva_steensgaard(u, *SILVA_COEFFICIENTS, start)),
              ("Boser-Wooley", lambda u, start: simulate.boser_wooley(u, *BOSER_COEFFICIENTS, start)))
     quantizer_inputs = {"Silva-Steensgaard": lambda u, run: u + c1 * run.states[:, 0] + c2 * run.states[:, 1],
