@@ -7,7 +7,7 @@ ENVIRONMENT = $(filter $(VENV_PYTHON),$(PYTHON))
 DESIGN ?= designs/modulator.toml
 SIZES = designs/modulator/sizes.toml
 SIGNOFF = signoff/modulator.toml
-CELLS = dsm_ota
+CELLS = dsm_ota dsm_integrator1
 
 .PHONY: all build loop devices size netlist layout extract merge check-loop check-guard-ring signoff pending test clean
 
@@ -29,7 +29,7 @@ devices: $(ENVIRONMENT)
 	$(HONE) devices --out build/devices
 
 # Rewrite the committed sizes from the budgets
-size: devices
+size: devices loop
 	$(HONE) size --design $(DESIGN) --devices build/devices --out $(SIZES)
 
 netlist: $(ENVIRONMENT)
@@ -50,9 +50,10 @@ merge: extract
 check-loop: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q -rf tests/test_loop_topology.py
 
-# Check the p+ ring around the OTA input pair
+# Check the p+ ring around the OTA input pair, alone and inside the integrator
 check-guard-ring: $(ENVIRONMENT)
 	$(HONE) check guard-ring build/gds/dsm_ota.gds --cell dsm_ota
+	$(HONE) check guard-ring build/gds/dsm_integrator1.gds --cell dsm_integrator1 --pair SUMP SUMN
 
 signoff:
 	signoff run $(SIGNOFF)

@@ -8,7 +8,7 @@ vss vss 0 0
 vbias nbias 0 {vdd}
 ibias nbias ibias 10u
 
-xdut inp inn outp outn cmfb ibias vdda vss dsm_ota
+xdut inp inn outp outn cmfb replica ibias vdda vss dsm_ota
 
 * Ideal common-mode loop on CMFB, bench only. Keep its gain low, which keeps the DC sweep converging,
 * and centre it on the value of the first operating point, so the output common mode stays at VCM.

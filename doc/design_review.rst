@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 This table follows the findings of the design review of the architecture, and the cases of the
-second review of the plan, through the project. Findings 13 to 16 bear on the integrators and the
-comparator and are not in the table yet. For each it gives the failing case, its severity, the fix
+second review of the plan, through the project. Findings 13, 14 and 16 bear on the second integrator
+and the comparator and are not in the table yet. For each it gives the failing case, its severity, the fix
 and the test or run that covers it. Where the part that the finding bears on is not built yet, the table
 names that part and says that no test covers the finding yet. The figures in the failing cases are the
 reviewers' own, from the runs that the design review describes.
@@ -43,15 +43,23 @@ Findings of the design review
      - The summing node settles at the reference common mode, not at VCM.
      - serious
      - VCM is both the input and the reference common mode.
-     - Not covered yet. The charge balance of the summing node comes with the integrators
-       (dsm_integrator1, dsm_integrator2), which are not built.
+     - tests/test_settle_bench.py::test_summing_nodes_sit_at_vcmi_at_the_end_of_p2 reads the summing
+       nodes of dsm_integrator1 at the end of P2E after the largest step at tt, ss_hot and ff_cold and
+       fails unless they sit at VCMI within the headroom that the OTA's tail and input pair leave in
+       their operating point. dsm_integrator2 is not built yet.
    * - 4
      - The settling budget left out the charge kick and slewing, so a 60 uA tail misses the window.
      - serious
      - The first OTA gets a tail of 150 uA from the transient of the largest step. hone size records the
        slew rate and the linear settling time against the 18 ns window.
-     - tests/test_sizing.py::test_settling_against_hand_figures compares the settling estimate with a hand calculation. The settling row
-       itself comes with the integrators and their settle bench; no test covers it yet.
+     - hone size runs benches/settle.sp, the largest step with its charge kick and slewing, on the
+       schematic of dsm_integrator1 at ss_hot, tt, ff_cold and ss, -40 C, 1.62 V and writes each error
+       beside the 0.05 % budget into the sizes file. signoff judges the own row integrator1_settling on
+       the extracted cell at the three corners. tests/test_settle_bench.py checks the bench against
+       exp(-T/tau) on a single-pole stand-in, and tests/test_settle_review_case.py against the review's
+       run. tests/test_sizing.py::test_settling_against_hand_figures compares the OTA's slewing and
+       linear settling estimate with a hand calculation. The specification's settling row waits for
+       dsm_integrator2.
    * - 5
      - The optimiser would leave settling exactly at the limit before layout.
      - serious
@@ -74,8 +82,11 @@ Findings of the design review
      - Slow and cold at low supply stops the mid-rail switches and the tail.
      - serious
      - ss, -40 C, 1.62 V is a sizing corner.
-     - The OTA part is covered by tests/test_saturation.py at that corner (see finding 2). The switches
-       are not built, so their part is not covered yet (hone:corners:crossings).
+     - The OTA part is covered by tests/test_saturation.py at that corner (see finding 2). hone size reads
+       the on-resistance of every switch of dsm_integrator1 from an ngspice operating point at ss_hot
+       and at that corner and writes each miss into the sizes file. Every transmission gate misses its
+       2 ns time constant there, and the switches are not shrunk to hide it. The crossing runs stand on
+       the pending list as hone:corners:crossings with those figures.
    * - 9
      - The comparator bench measures nothing for one polarity, because the SR latch powers up in an
        arbitrary state.
@@ -104,6 +115,17 @@ Findings of the design review
      - The loop study, ``.venv/bin/python -m hone.loop.study zeros``, gives the behavioural reference
        of the row from eight averaged frames against single frames (doc/loop.md, section "Zero
        gain"). The zeros bench comes with the assembled modulator.
+   * - 15
+     - The common-mode loop of the integrator can ring: an ideal continuous CMFB of gain 4 rang
+       between 0.71 V and 0.82 V, where gains of 1 and 0.5 settled to 0.011 %.
+     - serious
+     - A switched-capacitor CMFB, whose gain from output common mode to the CMFB gate is the divider
+       CC/(CC + CMG's own capacitance), about 0.17, and an own row for the integrator's common mode.
+     - signoff judges integrator1_common_mode, the output common mode off VCM at the end of P2E after
+       the largest step, on the extracted dsm_integrator1 at the three corners. tests/test_settle_review_case.py
+       runs the review's capacitive integrator with an ideal CMFB in the settle bench: gain 4 reads
+       99 mV against 6 mV at gains 1 and 0.5. The planted CMFB with CC at 30 units in
+       tests/test_cmfb_planted.py is a listed miss, because the layout cannot place that array yet.
    * - 17
      - The extracted netlists would not fit the benches into CI: Magic's netlist of dsm_ota holds each
        of its 217 fingers as a device, its DC sweep fell back on gmin stepping at every point, and

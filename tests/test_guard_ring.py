@@ -287,3 +287,37 @@ def test_built_ota():
     result = guard_ring.check(path, "dsm_ota")
     print("\n".join(guard_ring.report(result, path, "dsm_ota")))
     assert result.ok, result.messages
+
+
+@pytest.mark.parametrize("pair", [("INP", "INN"), ("INN", "INP"), ("inp", "inn")])
+def test_pair_named_in_either_order(cases, pair):
+    result = guard_ring.check(cases["good"][0], CELL, pair)
+    print(f"pair {pair}: ok={result.ok} {result.messages}")
+    assert result.ok, result.messages
+    assert result.pair_diffusions == 2
+
+
+def test_pair_net_without_a_label_fails(cases):
+    result = guard_ring.check(cases["good"][0], CELL, ("INP", "SUMN"))
+    print(f"pair INP SUMN: {result.messages}")
+    assert not result.ok
+    assert result.messages == ["no input pair: no SUMN label in the top cell"]
+
+
+def test_module_command_takes_the_pair(cases):
+    run = _command(cases["good"][0], "--cell", CELL, "--pair", "INN", "INP")
+    print(run.stdout, run.stderr)
+    assert run.returncode == 0
+    assert "input pair: 2 pfet diffusions on INN and INP, 2 dummy diffusions" in run.stdout
+    run = _command(cases["good"][0], "--cell", CELL, "--pair", "INP")
+    print(f"one pair net: exit {run.returncode}")
+    assert run.returncode != 0
+
+
+def test_built_integrator():
+    """The ring around the OTA's input pair, found through the summing nodes of dsm_integrator1."""
+    path = ROOT / "build" / "gds" / "dsm_integrator1.gds"
+    pair = ("SUMP", "SUMN")
+    result = guard_ring.check(path, "dsm_integrator1", pair)
+    print("\n".join(guard_ring.report(result, path, "dsm_integrator1", pair)))
+    assert result.ok, result.messages

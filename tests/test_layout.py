@@ -32,6 +32,26 @@ def test_one_generator_call_per_device(tcl):
     assert len(re.findall(r"^place_origin ", tcl, flags=re.MULTILINE)) == len(calls)
 
 
+def test_replica_branch_follows_the_sizes():
+    sizes = load_sizes(SIZES)
+    devices = sizes["dsm_ota"]["devices"]
+    devices["MPR"] = dict(devices["MPR"], w=19.44, nf=2)
+    devices["MNR"] = dict(devices["MNR"], w=14.84, l=2.0)
+    text, _ = layout.script("dsm_ota", sizes, SIZES.name)
+    for name, expected in (("MPR", "w 9.72 l 1.00 nf 2 "), ("MNR", "w 7.42 l 2.00 nf 2 ")):
+        match = re.search(rf"^magic::gencell sky130::\S+ {name} (.*)$", text, flags=re.MULTILINE)
+        print(f"{name}: {match.group(1) if match else 'no generator call'}, expected {expected.strip()}")
+        assert match and match.group(1).startswith(expected), name
+
+
+def test_replica_port_follows_cmfb(tcl):
+    ports = [line.split()[-1] for line in tcl.splitlines() if line.startswith("port make")]
+    labels = re.findall(r"; label (\S+) c metal\d$", tcl, flags=re.MULTILINE)
+    print(f"labels in port order: {' '.join(labels)} ({' '.join(ports)})")
+    assert labels == ["INP", "INN", "OUTP", "OUTN", "CMFB", "REPLICA", "IBIAS", "VDDA", "VSS"]
+    assert ports == [str(number) for number in range(1, 10)]
+
+
 def test_guard_ring_is_drawn_around_the_pair(monkeypatch):
     rings = []
     drawn = ota.guard_ring
@@ -55,7 +75,7 @@ def test_every_port_is_labelled_on_metal(tcl):
 
 
 def test_magic_writes_the_gds(tmp_path):
-    written = layout.write(SIZES, tmp_path)
+    written = layout.write(SIZES, tmp_path, cells=("dsm_ota",))
     gds = tmp_path / "gds" / "dsm_ota.gds"
     print(f"magic wrote {gds.stat().st_size} bytes")
     assert written == [gds]
@@ -85,3 +105,21 @@ def test_magic_without_gds_fails(tmp_path):
     with pytest.raises(layout.LayoutError, match="wrote no GDS") as error:
         layout.run_magic(script, tmp_path / "empty.gds")
     print(error.value)
+
+
+@pytest.mark.parametrize("fingers, fits", [(24, True), (23, False)])
+def test_lower_pmos_row_stays_clear_of_the_vbp_riser(fingers, fits):
+    sizes = load_sizes(SIZES)
+    devices = sizes["dsm_ota"]["devices"]
+    for name in ("MPS1", "MPS2"):
+        devices[name] = dict(devices[name], w=9.5 * fingers, nf=fingers)
+    print(f"MPS1 and MPS2 with {fingers} fingers of 9.5 um: expected {'a layout' if fits else 'LayoutError'}")
+    if fits:
+        builder = ota.OtaLayout(sizes)
+        builder.draw()
+        lower = max(device.right for device in builder.pmos_bottom if device.name != "MPR")
+        print(f"lower row ends at {lower} nm, MPR starts at {builder.devices['MPR'].left} nm")
+        assert lower + ota.GAP <= builder.devices["MPR"].left
+    else:
+        with pytest.raises(ota.LayoutError, match="VBP riser"):
+            ota.OtaLayout(sizes).draw()

@@ -4,13 +4,13 @@ import math
 import os
 import shutil
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from hone import benches, spec
+from project_copy import build, copy
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "dsm_ota"
@@ -21,8 +21,6 @@ WIDER_WIRE = ROOT / "tests" / "cases" / "merged_netlist" / "wider_wire.patch"
 FIGURES = ("current_ua", "loop_ugf_mhz", "phase_margin_deg", "gain_db", "swing_v")
 # Allow 0.01 %, well above the six digits that the bench prints
 TOLERANCE = 1e-4
-EXCLUDED = (".venv", "build", ".git", ".pytest_cache")
-BUILD_MINUTES = 15
 
 
 def _netlist(path):
@@ -93,26 +91,6 @@ def test_merged_netlist_simulates_as_magic_netlist(tmp_path):
     assert not problems, "; ".join(problems)
 
 
-def _copy(source, destination):
-    excludes = [f"--exclude={name}" for name in EXCLUDED]
-    subprocess.run(["rsync", "-a", *excludes, f"{source}/", f"{destination}/"], check=True)
-
-
-def _build(folder):
-    """Run make build in FOLDER and return its merged netlist."""
-    log = folder / "make_build.log"
-    try:
-        result = subprocess.run(["make", "build", f"PYTHON={sys.executable}"], cwd=folder,
-                                capture_output=True, text=True, timeout=BUILD_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"make build in {folder} did not finish within {BUILD_MINUTES} minutes")
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
-        pytest.fail(f"make build in {folder} failed with exit code {result.returncode}:\n{tail}")
-    return folder / "build" / "merged" / f"{CELL}.spice"
-
-
 def test_wider_wire_changes_merged_wiring(tmp_path):
     # Fail rather than skip without the layout tools
     missing = [command for command in ("rsync", "patch", "make", "magic", "signoff")
@@ -126,8 +104,8 @@ def test_wider_wire_changes_merged_wiring(tmp_path):
 
     # Copy the repository once and the copy again, so both builds start from the same sources
     reference, wider = tmp_path / "reference", tmp_path / "wider"
-    _copy(ROOT, reference)
-    _copy(reference, wider)
+    copy(ROOT, reference)
+    copy(reference, wider)
     print(f"copied {ROOT} to {reference} and {wider}")
 
     # Widen the wire in one copy
@@ -138,7 +116,7 @@ def test_wider_wire_changes_merged_wiring(tmp_path):
     # Build both copies
     print("running make build in both copies")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        reference_netlist, wider_netlist = pool.map(_build, (reference, wider))
+        reference_netlist, wider_netlist = pool.map(lambda folder: build(folder, CELL), (reference, wider))
     reference_devices, reference_capacitors = _netlist(reference_netlist)
     wider_devices, wider_capacitors = _netlist(wider_netlist)
 

@@ -36,7 +36,7 @@ def test_good_sizes_into_new_nested_folder(tmp_path, capsys):
     code = main(["netlist", "--sizes", str(SIZES), "--out", str(out)])
     print(f"exit {code}: {capsys.readouterr().out.strip()}")
     assert code == 0
-    assert written_files(tmp_path) == [out / f"{cell}.spice" for cell in netlist.CELLS]
+    assert written_files(tmp_path) == sorted(out / f"{cell}.spice" for cell in netlist.CELLS)
 
 
 @pytest.mark.parametrize("cell", netlist.CELLS)

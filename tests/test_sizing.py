@@ -82,8 +82,8 @@ def test_headroom_against_hand_figures():
 def test_settling_against_hand_figures():
     budget = ota.Budget()
     figures = ota.settling(150e6, budget)
-    # 75 uA into 0.6 pF is 125 V/us; ln(2000) time constants of 1.06 ns
-    assert figures["slew_rate_v_per_us"] == pytest.approx(125)
+    # 100 uA into 0.6 pF is 166.7 V/us; ln(2000) time constants of 1.06 ns
+    assert figures["slew_rate_v_per_us"] == pytest.approx(100 / 0.6)
     assert figures["linear_settling_ns"] == pytest.approx(math.log(2000) / (2 * math.pi * 150e6) * 1e9)
 
 
@@ -188,8 +188,8 @@ def test_predicted_gain_by_hand(tmp_path, monkeypatch):
     # Read each device of the tt half circuit at its current and |Vds|
     pfet, nfet = tables[("pfet", "tt")], tables[("nfet", "tt")]
     devices = sizes.devices
-    half, cascode, bottom = 75e-6, 75e-6, 150e-6
-    assert (sizes.currents["tail_ua"], sizes.currents["cascode_ua"], sizes.currents["bottom_ua"]) == (150, 75, 150)
+    half, cascode, bottom = 100e-6, 100e-6, 200e-6
+    assert (sizes.currents["tail_ua"], sizes.currents["cascode_ua"], sizes.currents["bottom_ua"]) == (200, 100, 200)
     gate_source = pfet.at_id_per_um(devices["MP1"]["l"], half / devices["MP1"]["w"]).vgs
     vdd = corners["tt"].vdd
     bias = {"MP1": (pfet, half, design.vcmi_v + gate_source - drop), "MN1": (nfet, bottom, drop),

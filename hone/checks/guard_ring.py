@@ -159,8 +159,9 @@ def _beside(box, row, spacing):
 class _Check:
     """The steps of the guard ring check on one flattened cell."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, pair_nets=PAIR_NETS):
         self.cell = cell
+        self.pair_nets = tuple(net_name(name) for name in pair_nets)
         regions = cell.regions
         self.pdiff = regions["diff"].overlapping(regions["psdm"]).inside(regions["nwell"])
         self.well_taps = regions["tap"].overlapping(regions["nwell"])
@@ -179,9 +180,9 @@ class _Check:
         return self.result
 
     def input_pair(self):
-        """Diffusions crossed by the gate poly of INP and INN, or None with a message."""
+        """Diffusions crossed by the gate poly of the pair nets, or None with a message."""
         pair = db.Region()
-        for name in PAIR_NETS:
+        for name in self.pair_nets:
             if not self.cell.has_label(name):
                 self.result.messages.append(f"no input pair: no {name} label in the top cell")
                 continue
@@ -229,7 +230,7 @@ class _Check:
         for gate in regions["poly"].overlapping(diffusion).each():
             net = self.cell.trace({"poly": db.Region(gate)})
             names = self.cell.names(net)
-            if set(names) & set(PAIR_NETS):
+            if set(names) & set(self.pair_nets):
                 return False
             to_itself = net["sd"].overlapping(own).count() > 0
             to_well = net["tap"].overlapping(self.well_taps).count() > 0
@@ -307,8 +308,11 @@ class _Check:
         return [f"the p+ tap ring at {where} reaches no labelled net, not {RING_NET}"], contacts, names
 
 
-def check(gds_path, cell):
-    """Check that a closed p+ tap ring on VSS encloses the input pair of a cell."""
+def check(gds_path, cell, pair_nets=PAIR_NETS):
+    """Check that a closed p+ tap ring on VSS encloses the input pair of a cell.
+
+    pair_nets names the two gate nets of the pair by their labels in the top cell.
+    """
     # Read the layout and find the cell
     path = Path(gds_path)
     if not path.is_file():
@@ -324,14 +328,14 @@ def check(gds_path, cell):
         return Result(ok=False, messages=[f"cell {cell} is not in {path} (top cells: {cells})"])
 
     # Flatten the cell and run the steps
-    return _Check(_Cell(layout, top)).run()
+    return _Check(_Cell(layout, top), pair_nets).run()
 
 
-def report(result, gds_path, cell):
+def report(result, gds_path, cell, pair_nets=PAIR_NETS):
     """The lines that the command prints for one result."""
     lines = [f"guard ring: cell {cell} in {gds_path}"]
     if result.pair_diffusions:
-        lines.append(f"input pair: {result.pair_diffusions} pfet diffusions on {' and '.join(PAIR_NETS)}, "
+        lines.append(f"input pair: {result.pair_diffusions} pfet diffusions on {' and '.join(pair_nets)}, "
                      f"{result.dummy_diffusions} dummy diffusions")
     if result.ring_bbox is not None:
         left, bottom, right, top = result.ring_bbox
@@ -348,12 +352,14 @@ def report(result, gds_path, cell):
 def add_arguments(parser):
     parser.add_argument("gds", metavar="GDS", help="GDS file of the layout")
     parser.add_argument("--cell", required=True, help="cell that holds the input pair and its ring")
+    parser.add_argument("--pair", nargs=2, default=PAIR_NETS, metavar="NET",
+                        help="top-cell labels of the pair's two gate nets (default INP INN)")
 
 
 def run(arguments):
     """Run the check, print its report and return the exit status."""
-    result = check(arguments.gds, arguments.cell)
-    print("\n".join(report(result, arguments.gds, arguments.cell)))
+    result = check(arguments.gds, arguments.cell, arguments.pair)
+    print("\n".join(report(result, arguments.gds, arguments.cell, arguments.pair)))
     return 0 if result.ok else 1
 
 

@@ -5,10 +5,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from hone.layout.ota import CELL, LayoutError, layout
+from hone.layout import ota
+from hone.layout.ota import CELL, LayoutError
 from hone.netlist import NetlistError, load_sizes
 
-CELLS = (CELL,)
+INTEGRATOR = "dsm_integrator1"
+CELLS = (CELL, INTEGRATOR)
 MAGIC_MINUTES = 5
 
 
@@ -22,11 +24,20 @@ def magicrc():
     return path
 
 
-def script(cell, sizes, sizes_name):
-    """Return the Tcl that draws CELL and writes ../gds/CELL.gds from the script's folder."""
+def builder(cell):
+    """Return the module that lays out CELL."""
     if cell not in CELLS:
         raise LayoutError(f"no layout for cell {cell}")
-    canvas = layout(sizes)
+    if cell == CELL:
+        return ota
+    # Import the integrator here, since its MIM arrays import run_magic from this module
+    from hone.layout import integrator
+    return integrator
+
+
+def script(cell, sizes, sizes_name):
+    """Return the Tcl that draws CELL and writes ../gds/CELL.gds from the script's folder."""
+    canvas = builder(cell).layout(sizes)
     title = f"{cell} layout, written by hone layout from {sizes_name}"
     return canvas.tcl(cell, title, f"../gds/{cell}.gds"), canvas
 
@@ -71,6 +82,9 @@ def write(sizes_path, out_folder, cells=CELLS, run=True):
     gds_folder.mkdir(parents=True, exist_ok=True)
     written = []
     for cell in cells:
+        # Draw the integrator's MIM arrays first, so that its script finds their .mag files
+        if cell == INTEGRATOR:
+            builder(cell).write_arrays(sizes, out_folder, run)
         tcl, canvas = script(cell, sizes, Path(sizes_path).name)
         tcl_path = layout_folder / f"{cell}.tcl"
         tcl_path.write_text(tcl)

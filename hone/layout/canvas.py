@@ -79,6 +79,16 @@ class Instance:
     origin: tuple
 
 
+@dataclass(frozen=True)
+class Subcell:
+    """A cell placed by getcell with its own origin at ORIGIN and the box it covers in the parent."""
+    cell: str
+    name: str
+    origin: tuple
+    orientation: str
+    box: Rect
+
+
 class Canvas:
     """Collects paint, generator calls and labels, then writes them as Tcl."""
 
@@ -86,6 +96,8 @@ class Canvas:
         self.shapes = []
         self.instances = []
         self.labels = []
+        self.texts = []
+        self.subcells = []
         self.comments = {}
 
     def paint(self, layer, rect):
@@ -106,8 +118,16 @@ class Canvas:
     def label(self, text, layer, rect, index):
         self.labels.append(Label(text, layer, rect, index))
 
+    def text(self, text, layer, rect):
+        """Put a plain label, not a port, on LAYER."""
+        self.texts.append((text, layer, rect))
+
+    def getcell(self, cell, name, origin, box, orientation=""):
+        """Place CELL as instance NAME with its origin at ORIGIN, turned by a Magic ORIENTATION."""
+        self.subcells.append(Subcell(cell, name, origin, orientation, box))
+
     def bbox(self):
-        rects = [rect for _, rect in self.shapes]
+        rects = [rect for _, rect in self.shapes] + [subcell.box for subcell in self.subcells]
         box = rects[0]
         for rect in rects[1:]:
             box = box.union(rect)
@@ -136,12 +156,24 @@ class Canvas:
             lines.append(f"magic::gencell sky130::{instance.device} {instance.name} {parameters}")
             lines.append(f"place_origin {instance.name} {microns(instance.origin[0])} "
                          f"{microns(instance.origin[1])}")
+        if self.subcells:
+            lines += ["", "# Place the subcells"]
+        for subcell in self.subcells:
+            orientation = f" {subcell.orientation}" if subcell.orientation else ""
+            lines.append(f"getcell {subcell.cell}{orientation} child 0 0 parent {microns(subcell.origin[0])} "
+                         f"{microns(subcell.origin[1])}")
+            lines.append(f"identify {subcell.name}")
+            lines.append("select clear")
         lines.append("")
         for number, (layer, rect) in enumerate(self.shapes):
             if number in self.comments:
                 lines.append("")
                 lines.append(f"# {self.comments[number]}")
             lines.append(f"{rect.tcl_box()}; paint {layer}")
+        if self.texts:
+            lines += ["", "# Name nets with plain labels"]
+        for text, layer, rect in self.texts:
+            lines.append(f"{rect.tcl_box()}; label {text} c {layer}")
         lines += ["", "# Label the ports"]
         for label in sorted(self.labels, key=lambda label: label.index):
             lines.append(f"{label.rect.tcl_box()}; label {label.text} c {label.layer}")

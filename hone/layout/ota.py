@@ -8,7 +8,7 @@ from hone.layout.mos import BAR, OUTER_GAP, STRIPE_HALF, Mos, finger_width, leng
 CELL = "dsm_ota"
 PORT_ORDER = PORTS[CELL]
 DEVICES = ("MNB", "MNP", "MNC", "MPB", "MPN", "MPCD", "MPCT", "MNCD", "MNCT", "MPT", "MP1", "MP2",
-           "MN1", "MN2", "MNC1", "MNC2", "MPS1", "MPS2", "MPC1", "MPC2")
+           "MN1", "MN2", "MNC1", "MNC2", "MPS1", "MPS2", "MPC1", "MPC2", "MPR", "MNRC", "MNR")
 KINDS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}
 
 # Spacing in nm
@@ -131,17 +131,20 @@ class OtaLayout:
         self.pmos_bottom = [device("MPC1", "bottom", "VBPC", "SRCN", "OUTN"),
                             device("MPC2", "bottom", "VBPC", "SRCP", "OUTP"),
                             device("MPCD", "bottom", "VBPC", "PBC", "VBPC"),
-                            device("MPCT", "bottom", "VBPC", "PBC", "VDDA")]
+                            device("MPCT", "bottom", "VBPC", "PBC", "VDDA"),
+                            device("MPR", "bottom", "VBP", "VDDA", "REPLICA")]
         # Put the NMOS cascodes above the folding sources and the bias mirror
         self.nmos_top = [device("MNC1", "top", "VBNC", "FOLDN", "OUTN", 1),
                          device("MNC2", "top", "VBNC", "FOLDP", "OUTP", 1),
-                         device("MNCD", "top", "VBNC", "NBC", "VBNC")]
+                         device("MNCD", "top", "VBNC", "NBC", "VBNC"),
+                         device("MNRC", "top", "VBNC", "RFOLD", "REPLICA")]
         self.nmos_bottom = [device("MNP", "bottom", "IBIAS", "VBP", "VSS"),
                             device("MNB", "bottom", "IBIAS", "IBIAS", "VSS"),
                             device("MNC", "bottom", "IBIAS", "VBPC", "VSS"),
                             device("MN1", "bottom", "CMFB", "FOLDN", "VSS", 1),
                             device("MN2", "bottom", "CMFB", "FOLDP", "VSS", 1),
-                            device("MNCT", "bottom", "VBNC", "NBC", "VSS")]
+                            device("MNCT", "bottom", "VBNC", "NBC", "VSS"),
+                            device("MNR", "bottom", "REPLICA", "RFOLD", "VSS")]
         # Split the tail around the axis
         left, right = split(self.sizes["MPT"][3])
         self.tail = [self.device("MPT", "top", "VBP", "TAIL", "VDDA", 1, fingers=left, label="MPT_a")]
@@ -186,6 +189,15 @@ class OtaLayout:
         place_right_of(self.devices["MPN"], mps2.right + GAP)
         place_right_of(self.devices["MPCD"], mpc2.right + GAP)
         place_right_of(self.devices["MPCT"], self.devices["MPCD"].right + RISER_GAP)
+        # Put MPR under MPN, and run VBP down to its gate between MPS2 and MPN
+        mpr = self.devices["MPR"]
+        place_right_of(mpr, self.devices["MPN"].left)
+        self.riser_vbp = snap((mps2.right + self.devices["MPN"].left) // 2)
+        lower_right = max(device.right for device in self.pmos_bottom if device is not mpr)
+        if lower_right + GAP > mpr.left:
+            raise LayoutError(f"sizes of dsm_ota: the lower PMOS row ends at {lower_right / 1000:.2f} um, "
+                              f"under the VBP riser to MPR at {self.riser_vbp / 1000:.2f} um; MPS1 and "
+                              f"MPS2 must be wider than MPC1, MPC2, MPCD and MPCT together")
 
         mnc1, mnc2, mncd = self.devices["MNC1"], self.devices["MNC2"], self.devices["MNCD"]
         mn1, mn2, mnct = self.devices["MN1"], self.devices["MN2"], self.devices["MNCT"]
@@ -196,6 +208,11 @@ class OtaLayout:
         stack_edge = max(mnc2.right, mn2.right) + GAP
         place_right_of(mncd, stack_edge)
         place_right_of(mnct, stack_edge)
+        # Stack the replica cascode over its source, past the MNCT riser
+        replica_edge = max(mncd.right, mnct.right) + RISER_GAP
+        mnrc, mnr = self.devices["MNRC"], self.devices["MNR"]
+        place_right_of(mnrc, replica_edge)
+        place_right_of(mnr, replica_edge)
         left_edge = min(mnc1.left, mn1.left)
         place_left_of(self.devices["MNC"], left_edge - GAP)
         place_left_of(self.devices["MNB"], self.devices["MNC"].left - RISER_GAP)
@@ -218,9 +235,12 @@ class OtaLayout:
         nmos = self.nmos_top + self.nmos_bottom
         self.riser_mnb = snap(self.devices["MNB"].left - RISER_GAP // 2)
         self.riser_mnct = snap(max(mncd.right, mnct.right) + RISER_GAP // 2)
+        # Keep the REPLICA lane right of the VBP riser, as MPR's middle bar runs over to it
+        self.replica_x = snap(max(max(mnrc.right, mnr.right) + LANE_CLEAR,
+                                  self.riser_vbp + LANE + SPACE))
         self.vbp_x = snap(min(device.left for device in pmos + nmos + self.tail) - LANE_CLEAR)
         self.vbnc_x = snap(max(max(device.right for device in pmos + self.nmos_top) + LANE_CLEAR,
-                               self.riser_mnct + 2 * LANE_CLEAR))
+                               self.riser_mnct + 2 * LANE_CLEAR, self.replica_x + 2 * LANE_CLEAR))
         mpb, mpn, mnp, mnb = (self.devices[name] for name in ("MPB", "MPN", "MNP", "MNB"))
         mpcd, mpct = self.devices["MPCD"], self.devices["MPCT"]
         # Count the PBC join in the gap between MPCD and MPCT with both
@@ -267,7 +287,7 @@ class OtaLayout:
         self.nmos_bottom_gate = self.cmfb_track + 150 + SPACE + GATE_VIA
         for device in self.nmos_bottom:
             device.y = self.nmos_bottom_gate - device.sign * (device.gtp + device.finger_width // 2)
-        rise = stack_rows(self.nmos_top, self.nmos_bottom, {"FOLDN", "FOLDP", "NBC"})
+        rise = stack_rows(self.nmos_top, self.nmos_bottom, {"FOLDN", "FOLDP", "NBC", "RFOLD"})
         self.nmos_top_gate = self.nmos_bottom_gate + rise
         for device in self.nmos_top:
             device.y = self.nmos_top_gate - device.gtp - device.finger_width // 2
@@ -296,12 +316,16 @@ class OtaLayout:
         first, last = self.devices["MNP"], self.devices["MNC"]
         return Rect(self.edges[0], first.gate_bar().y0, last.gate_bar().x1, first.gate_bar().y1)
 
+    def replica_line_rect(self):
+        bar = self.devices["MNR"].gate_bar()
+        return Rect(bar.x0, bar.y0, self.edges[1], bar.y1)
+
     def cmfb_bar_rect(self):
         left, right = self.devices["MN1"].gate_bar(), self.devices["MN2"].gate_bar()
         return Rect(left.x0, left.y0, right.x1, left.y1)
 
     def vbpc_line_rect(self):
-        bars = [device.gate_bar() for device in self.pmos_bottom]
+        bars = [device.gate_bar() for device in self.pmos_bottom if device.gate_net == "VBPC"]
         x0 = min(min(bar.x0 for bar in bars), self.devices["MNC"].x - END)
         x1 = max(bar.x1 for bar in bars)
         return Rect(x0, bars[0].y0, x1, bars[0].y1)
@@ -331,6 +355,9 @@ class OtaLayout:
         self.vdda_trunk = snap(self.vss_link + TRUNK + TRUNK_GAP)
         self.half_width = self.vdda_trunk + TRUNK // 2
         self.edges = (-self.half_width, self.half_width)
+        # Count MPR's VDDA bar out to the right trunk
+        mpr = self.devices["MPR"]
+        mpr.outer_span = (mpr.left, self.vdda_trunk + END)
 
     def all_devices(self):
         return list(self.devices.values()) + self.pair[:1] + self.pair[-1:]
@@ -355,6 +382,7 @@ class OtaLayout:
                 device.draw(canvas)
         self.draw_pmos()
         self.draw_channel()
+        self.draw_replica()
         self.draw_nmos()
         self.draw_tail()
         self.draw_pair()
@@ -517,6 +545,34 @@ class OtaLayout:
         canvas.paint("metal1", Rect(self.vbp_x - END, bar.y0, mnp.left + 150, bar.y1))
         canvas.via1(self.vbp_x, bar.centre[1])
 
+    def draw_replica(self):
+        canvas, devices = self.canvas, self.devices
+        mpr, mnrc, mnr = devices["MPR"], devices["MNRC"], devices["MNR"]
+        canvas.note("Run VBP down between MPS2 and MPN to the MPR gate")
+        x = self.riser_vbp
+        canvas.paint("metal2", Rect(x - LANE // 2, self.pmos_bottom_gate - END, x + LANE // 2,
+                                    self.pmos_top_gate + END))
+        canvas.via1(x, self.pmos_top_gate)
+        canvas.via1(x, self.pmos_bottom_gate)
+        bar = mpr.gate_bar()
+        canvas.paint("metal1", Rect(x - END, bar.y0, bar.x1, bar.y1))
+
+        canvas.note("Run the MPR source bar out to the VDDA trunk")
+        bar = mpr.outer_bar()
+        canvas.paint("metal1", Rect(bar.x0, bar.y0, self.vdda_trunk + END, bar.y1))
+        canvas.via1(self.vdda_trunk, bar.centre[1])
+
+        canvas.note("Join RFOLD, and run REPLICA from MPR down past MNRC to the MNR gate line")
+        self.merge_bars(mnrc, mnr)
+        x = self.replica_x
+        canvas.paint("metal1", self.replica_line_rect())
+        canvas.paint("metal2", Rect(x - LANE // 2, self.nmos_bottom_gate - END, x + LANE // 2, mpr.y + 150))
+        canvas.via1(x, self.nmos_bottom_gate)
+        for device in (mpr, mnrc):
+            bar = device.mid_bar()
+            canvas.paint("metal2", Rect(min(bar.x0, x - LANE // 2), bar.y0, max(bar.x1, x + LANE // 2),
+                                        bar.y1))
+
     def draw_tail(self):
         canvas = self.canvas
         canvas.note("Join the MPT gates and tie its sources up to the strip")
@@ -661,6 +717,8 @@ class OtaLayout:
         label("OUTP", "metal1", Rect(right - 300, track.y0, right, track.y1))
         track = self.cmfb_track_rect
         label("CMFB", "metal1", Rect(right - 300, track.y0, right, track.y1))
+        line = self.replica_line_rect()
+        label("REPLICA", "metal1", Rect(right - 300, line.y0, right, line.y1))
         line = self.ibias_line_rect()
         label("IBIAS", "metal1", Rect(left, line.y0, left + 300, line.y1))
         rail = self.vdda_rail

@@ -7,8 +7,15 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("dsm_ota",)
-PORTS = {"dsm_ota": ("INP", "INN", "OUTP", "OUTN", "CMFB", "IBIAS", "VDDA", "VSS")}
+CELLS = ("dsm_ota", "dsm_integrator1")
+PORTS = {
+    "dsm_ota": ("INP", "INN", "OUTP", "OUTN", "CMFB", "REPLICA", "IBIAS", "VDDA", "VSS"),
+    "dsm_integrator1": ("INP", "INN", "OUTP", "OUTN", "X2P", "X2N", "VREFP", "VREFN", "VCM", "VCMI", "IBIAS",
+                        "P1", "P1_B", "P1E", "P2", "P2_B", "P2E", "P2D", "P2D_B", "P2DB", "P2DB_B", "P1Z",
+                        "P1Z_B", "VDDA", "VSS"),
+}
+# Side of the square cap_mim_m3_1 unit, about 53 fF
+MIM_UNIT_UM = 5.0
 
 
 class NetlistError(RuntimeError):
@@ -50,6 +57,7 @@ def render(cell, sizes):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     environment.globals["instance"] = instance
+    environment.globals["unit_um"] = MIM_UNIT_UM
     template = environment.get_template(f"{cell}.spice.j2")
     try:
         return template.render(**sizes[cell])

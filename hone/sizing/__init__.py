@@ -6,7 +6,7 @@ from pathlib import Path
 from hone import spec
 from hone.devices.table import TableError
 from hone.ngspice import SimulationError
-from hone.sizing import ota
+from hone.sizing import capacitors, ota, settling, switches
 
 
 def add_command(subparsers):
@@ -15,6 +15,7 @@ def add_command(subparsers):
     command.add_argument("--limits", default="signoff/modulator.limits.toml", help="limits file")
     command.add_argument("--rows", default="signoff/modulator.toml", help="configuration with the OTA rows")
     command.add_argument("--devices", default="build/devices", help="folder of the device tables")
+    command.add_argument("--loop", default="build/loop.json", help="loop file with the capacitor units")
     command.add_argument("--runs", default="build/size", help="folder of the trimming runs")
     command.add_argument("--out", default="designs/modulator/sizes.toml", help="sizes file to write")
     command.set_defaults(run=run_command)
@@ -34,6 +35,11 @@ def run_command(arguments):
         print("hone size: trimming the cascode bias at tt")
         sizes.predicted.update(ota.trim_bias(sizes, corners["tt"], tables, Path(arguments.runs)))
         sizes.predicted.update(ota.predict(sizes, tables, budget, design, corners, Path(arguments.runs)))
+        integrator = capacitors.size(capacitors.load_loop(arguments.loop))
+        figures = integrator.figures
+        print(f"hone size: dsm_integrator1, CS1 {figures['cs1_ff']:.1f} fF against the kT/C minimum of "
+              f"{figures['cs1_ktc_min_ff']:.1f} fF, switches at {switches.SIZING_CORNER}")
+        switch_sizes = switches.size(design, integrator, corners, Path(arguments.runs) / "dsm_integrator1")
     except (ota.SizingError, TableError, SimulationError, ValueError) as error:
         print(f"hone: error: {error}", file=sys.stderr)
         return 1
@@ -42,6 +48,30 @@ def run_command(arguments):
               f"nf {device['nf']}")
     for name, value in sizes.predicted.items():
         print(f"  predicted {name} = {value:.4g}")
-    ota.write(arguments.out, sizes, f"{arguments.design}, {arguments.rows} and {arguments.devices}")
+    units = integrator.units
+    print(f"  CS1 {units['CS1']} units, CI1 {units['CI1']} units, CC {units['CC']} units, CR {units['CR']} "
+          f"units, CG {integrator.cg_side_um:.2f} um square, noise share {figures['noise_share']:.3f}")
+    for name, device in switch_sizes.devices.items():
+        print(f"  {name:<7} {device['type']:<10} W {device['w']:8.2f} um  L {device['l']:.2f} um  "
+              f"nf {device['nf']}")
+    print("\n".join(switches.summary(switch_sizes)))
+    budget_table = ["[dsm_integrator1.budget]", *capacitors.budget_lines(integrator),
+                    *switches.budget_lines(switch_sizes)]
+    source = f"{arguments.design}, {arguments.rows}, {arguments.devices} and {arguments.loop}"
+
+    # Predict settling from a transient of the largest step, with the charge kick and slewing
+    runs = Path(arguments.runs) / "settle"
+    draft = runs / "sizes.toml"
+    tables = (capacitors.capacitor_lines(integrator), switches.device_lines(switch_sizes), budget_table)
+    ota.write(draft, sizes, source, tables)
+    print(f"hone size: settle bench on the schematic at {', '.join(settling.CORNERS)}")
+    try:
+        predicted = settling.predict(draft.read_text(), corners, runs)
+    except (ota.SizingError, SimulationError) as error:
+        print(f"hone: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(settling.summary(predicted)))
+    budget_table.append(settling.budget_line(predicted))
+    ota.write(arguments.out, sizes, source, tables)
     print(f"hone size: wrote {arguments.out}")
     return 0

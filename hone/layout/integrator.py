@@ -1,0 +1,1040 @@
+"""Floorplan and routing of the first integrator dsm_integrator1."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from hone.layout import mim, ota, taps
+from hone.layout.canvas import Canvas, Rect, snap
+from hone.layout.mos import GATE_TO_POLY_CONTACT, Mos, finger_width, length_nm
+from hone.layout.ota import LayoutError
+from hone.netlist import PORTS
+
+CELL = "dsm_integrator1"
+PORT_ORDER = PORTS[CELL]
+MAIN = f"{CELL}_main"
+CMFB = f"{CELL}_cmfb"
+RESONATOR = f"{CELL}_resonator"
+KINDS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}
+# Clockwise quarter turn, which brings an array's top plates to its upper edge
+TURN = "90"
+
+# Spacing in nm
+UNIT_PITCH = 1000    # one-finger devices side by side, 0.27 um of diffusion between them
+COLUMN = 220         # source and drain columns of a one-finger device from its centre
+STRAP = 300          # metal2 strap or stub
+STRAP_PITCH = 440    # metal2 of 300 and its spacing of 140
+END = 190            # metal2 beyond a via centre where a strap ends
+TRACK = 330          # metal3 track, a via2 and its 25 nm surround
+TRACK_PITCH = 630
+TRACK_MIN = 800      # a track this long meets the metal3 minimum area
+PAD = 380            # metal3 under a via3, 30 nm beyond it
+PAD_LENGTH = 760     # the same pad along its bus, long enough for the metal3 minimum area
+BUS_TAP = 1500       # via3 centre beyond the end of an array bus
+GATE_TO_TAP = 500    # gate bar centre to tap strip centre
+ROW_GAP = 700        # top of the nfet diffusion to the pfet gate bar
+WELL_ENCLOSURE = 180
+OTA_GAP = 1000       # top edge of the main array to the bottom of the OTA
+ARRAY_GAP = 1500     # metal4 of the band's arrays to the main array
+SIDE = 500           # the cell's edge beyond the outermost side line
+
+# Side lines beyond the main array's right edge, P side, mirrored for N: (net key, offset, width)
+# Keep P2E outside the VSS line, so that it runs beside no line that floats; the guard, a VSS line,
+# keeps CMG off the top plate
+SIDE_LINES = (("output", 1900, 1000), ("top", 2900, 300), ("guard", 3500, 300), ("CMG", 4100, 300),
+              ("REPLICA", 4700, 300), ("VSS", 5400, 600), ("P2E", 6200, 300), ("VDDA", 6900, 600))
+# Lines that only the P side has, and the lines that go on down into the channel
+P_ONLY = ("CMG", "REPLICA")
+DROPPED_LINES = ("top", "guard", "CMG", "REPLICA", "VSS", "P2E")
+# Lanes of the arrays from the lowest up, each side's nets mirrored about the middle
+MAIN_ORDER = ("TOPP", "BOTTOMP", "BOTTOMN", "TOPN", "SUMP", "OUTN", "OUTP", "SUMN")
+CMFB_ORDER = ("OUTP", "SENSEP", "REFRESHP", "CMG", "REFRESHN", "SENSEN", "OUTN")
+
+
+def side_nets(side):
+    """Net names of one side of the integrator, as the schematic names them."""
+    other = "N" if side == "P" else "P"
+    return {
+        "input": f"IN{side}", "bottom": f"BOTTOM{side}", "top": f"TOP{side}",
+        "summing": "SUMN" if side == "P" else "SUMP", "output": f"OUT{side}", "other": f"X2{other}",
+        "resonator": f"RESONATOR{side}", "sense": f"SENSE{side}", "refresh": f"REFRESH{side}",
+        "high": "P2D" if side == "P" else "P2DB", "low": "P2DB" if side == "P" else "P2D",
+        "P2E": "P2E", "CMG": "CMG", "REPLICA": "REPLICA", "VSS": "VSS", "VDDA": "VDDA", "guard": "VSS",
+    }
+
+
+# The net of the shields
+SHIELD = "VSS"
+# Nets that float for part of a clock, so that a clock line beside them leaves charge on them
+QUIET_KEYS = ("top", "summing", "resonator", "sense", "refresh", "CMG", "REPLICA")
+QUIET = frozenset(side_nets(side)[key] for side in ("P", "N") for key in QUIET_KEYS)
+
+
+@dataclass(frozen=True)
+class Switch:
+    """One switch of a side: its devices in the sizes, the nets it joins and its gates."""
+    name: str
+    nfet: str | None
+    pfet: str | None
+    first: str
+    second: str
+    n_gate: str | None
+    p_gate: str | None
+
+
+def switches(side):
+    """The switches of one side's block, from the inner end (the axis) outwards.
+
+    The order and the sense of each switch put a driven column (VCM, an input, an output, a
+    bottom plate or a reference) at both ends of every run of shared gates, next to its gate
+    stubs, wherever the switches allow it.
+    """
+    net = side_nets(side)
+    return (
+        Switch("MCVCM", "MCVCMN", "MCVCMP", "VCM", net["sense"], "P2", "P2_B"),
+        Switch("MCREP", "MCREPN", "MCREPP", net["refresh"], "REPLICA", "P2", "P2_B"),
+        Switch("MGV", "MGVN", "MGVP", net["resonator"], "VCM", "P2", "P2_B"),
+        Switch("MGX", "MGXN", "MGXP", net["other"], net["resonator"], "P1Z", "P1Z_B"),
+        Switch("MCOUT", "MCOUTN", "MCOUTP", net["output"], net["sense"], "P1", "P1_B"),
+        Switch("MCGATE", "MCGATEN", "MCGATEP", "CMG", net["refresh"], "P1", "P1_B"),
+        Switch("MIN", "MINN", "MINP", net["bottom"], net["input"], "P1", "P1_B"),
+        Switch("MREFP", None, "MREFP", net["bottom"], "VREFP", None, f"{net['high']}_B"),
+        Switch("MTOP", "MTOP", None, net["top"], "VCMI", "P1E", None),
+        Switch("MREFN", "MREFN", None, net["bottom"], "VREFN", net["low"], None),
+    )
+
+
+def device_sizes(sizes):
+    """Return {name: (kind, finger width nm, length nm, fingers)} for the integrator's switches."""
+    try:
+        table = sizes[CELL]["devices"]
+    except KeyError as error:
+        raise LayoutError(f"the sizes hold no table [{CELL}.devices]: missing {error}") from error
+    names = {name for switch in switches("P") for name in (switch.nfet, switch.pfet) if name} | {"MSUM"}
+    missing = sorted(name for name in names if name not in table)
+    if missing:
+        raise LayoutError(f"sizes of {CELL}: no device {', '.join(missing)}")
+    result = {}
+    for name in sorted(names):
+        device = table[name]
+        try:
+            kind, width, length, fingers = device["type"], device["w"], device["l"], device["nf"]
+        except (KeyError, TypeError) as error:
+            raise LayoutError(f"sizes of {CELL}: {name} needs type, w, l and nf") from error
+        if kind not in KINDS:
+            raise LayoutError(f"sizes of {CELL}: {name} has type {kind}, not one of {', '.join(KINDS)}")
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise LayoutError(f"sizes of {CELL}: {name} needs a whole nf of at least 1, not {fingers}")
+        finger, drawn_length = finger_width(float(width), fingers), length_nm(float(length))
+        if finger < 420:
+            raise LayoutError(f"sizes of {CELL}: {name} has fingers of {finger / 1000:.3f} um, below 0.42 um")
+        if drawn_length != 150:
+            raise LayoutError(f"sizes of {CELL}: {name} has l = {length} um; the switch rows are drawn "
+                              f"for 0.15 um")
+        result[name] = (KINDS[kind], finger, drawn_length, fingers)
+    return result
+
+
+# MIM arrays
+
+def array_requests(sizes):
+    """Return [(cell, counts, nets, unit um, lane order)] for the three arrays of the integrator."""
+    try:
+        capacitors = sizes[CELL]["capacitors"]
+        units = {name: capacitors[name]["units"] for name in ("CS1", "CI1", "CC", "CR")}
+        resonator = capacitors["CG"]
+        width, length = resonator["w"], resonator["l"]
+    except (KeyError, TypeError) as error:
+        raise LayoutError(f"sizes of {CELL}: the capacitors need units of CS1, CI1, CC and CR and the "
+                          f"w and l of CG: missing {error}") from error
+    if width != length:
+        raise LayoutError(f"sizes of {CELL}: CG is {width} x {length} um; its array takes a square unit")
+    main = ({"CS1P": units["CS1"], "CS1N": units["CS1"], "CI1P": units["CI1"], "CI1N": units["CI1"]},
+            {"CS1P": ("TOPP", "BOTTOMP"), "CS1N": ("TOPN", "BOTTOMN"), "CI1P": ("SUMN", "OUTP"),
+             "CI1N": ("SUMP", "OUTN")})
+    cmfb = ({"CCP": units["CC"], "CCN": units["CC"], "CRP": units["CR"], "CRN": units["CR"]},
+            {"CCP": ("CMG", "OUTP"), "CCN": ("CMG", "OUTN"), "CRP": ("REFRESHP", "SENSEP"),
+             "CRN": ("REFRESHN", "SENSEN")})
+    cg = ({"CGP": 1, "CGN": 1}, {"CGP": ("TOPP", "RESONATORP"), "CGN": ("TOPN", "RESONATORN")})
+    return [(MAIN, *main, mim.UNIT_UM, MAIN_ORDER), (CMFB, *cmfb, mim.UNIT_UM, CMFB_ORDER),
+            (RESONATOR, *cg, float(width), None)]
+
+
+def write_arrays(sizes, out_folder, run=True):
+    """Write and draw the integrator's three arrays into OUT_FOLDER, before the integrator's script."""
+    if run and not (Path(out_folder) / "layout" / f"{ota.CELL}.mag").is_file():
+        raise LayoutError(f"{CELL} places {ota.CELL}, so draw {ota.CELL} into {out_folder} first")
+    return [mim.write(cell, mim.plan(counts), nets, out_folder, unit=unit, run=run, order=order)
+            for cell, counts, nets, unit, order in array_requests(sizes)]
+
+
+@dataclass(frozen=True)
+class Placed:
+    """An array drawn in memory, its pins and box turned and moved into the integrator."""
+    cell: str
+    layout: object
+    origin: tuple
+    turned: bool
+
+    def rect(self, rect):
+        x, y = self.origin
+        if self.turned:
+            return Rect(x + rect.y0, y - rect.x1, x + rect.y1, y - rect.x0)
+        return Rect(x + rect.x0, y + rect.y0, x + rect.x1, y + rect.y1)
+
+    def pin(self, net):
+        return self.rect(self.layout.pins()[net])
+
+    @property
+    def box(self):
+        return self.rect(self.layout.bbox())
+
+
+def turned_size(layout):
+    box = layout.bbox()
+    return box.height, box.width
+
+
+def clear_of_lanes(layout, along):
+    """Whether a via stack on a side bus, at ALONG on the array's own y, keeps off the lane channels.
+
+    The lanes of a channel run under the side buses to reach the outer ones, so a stack is only safe
+    beside a row of units, 0.3 um of spacing and half a pad away from the channel between rows.
+    """
+    if not PAD_LENGTH // 2 <= along <= layout.height - PAD_LENGTH // 2:
+        return False
+    reach = PAD_LENGTH // 2 + 300
+    for gap in layout.channels:
+        low, high = layout.cap_bottom[gap] + layout.size, layout.cap_bottom[gap + 1]
+        if along + reach > low and along - reach < high:
+            return False
+    return True
+
+
+# Drawing helpers
+
+def contact(canvas, x, y):
+    """A via1 on a device's contact column, with metal1 30 nm beyond it up and down."""
+    canvas.paint("via1", Rect.centred(x, y, 260, 260))
+    canvas.paint("metal1", Rect.centred(x, y, 260, 320))
+
+
+def via2(canvas, x, y):
+    canvas.paint("via2", Rect.centred(x, y, 280, 280))
+
+
+def stack(canvas, x, y, upright=False):
+    """Climb from a metal2 strap at X Y to metal4 through via2 and via3.
+
+    The metal3 pad runs along x, or along y where UPRIGHT, to meet the metal3 minimum area.
+    """
+    canvas.paint("metal3", Rect.centred(x, y, TRACK, PAD_LENGTH) if upright
+                 else Rect.centred(x, y, PAD_LENGTH, TRACK))
+    via2(canvas, x, y)
+    canvas.paint("via3", Rect.centred(x, y, 320, 320))
+    canvas.paint("metal4", Rect.centred(x, y, 330, 330))
+
+
+def strap(canvas, x, y0, y1, width=STRAP):
+    canvas.paint("metal2", Rect(x - width // 2, min(y0, y1) - END, x + width // 2, max(y0, y1) + END))
+
+
+def first_fit(spans):
+    """Share tracks between nets whose spans {net: (x0, x1)} don't meet, first fit from the left."""
+    tracks = []
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for track in tracks:
+            if track[-1][2] + 300 <= x0:
+                track.append((net, x0, x1))
+                break
+        else:
+            tracks.append([(net, x0, x1)])
+    return tracks
+
+
+class Channel:
+    """Horizontal metal3 tracks under the band, reached by metal2 drops from above.
+
+    Clocks, ports and outputs take the lower tracks. The QUIET nets take the upper ones, each
+    above a VSS track as wide as the VSS drops, so that a clock only crosses them on its way down
+    and runs beside none of them. Every VSS drop lands on every VSS track.
+    """
+
+    def __init__(self, quiet=QUIET):
+        self.drops = []
+        self.quiet = frozenset(quiet)
+
+    def drop(self, net, x, y):
+        """Ask for NET at a metal2 drop at X that comes down from Y."""
+        self.drops.append((net, x, y))
+
+    def check(self):
+        """Raise where two drops of different nets come closer than a strap pitch."""
+        ordered = sorted(self.drops, key=lambda drop: drop[1])
+        for (net, x, _), (other, x_next, _) in zip(ordered, ordered[1:]):
+            if x_next - x < STRAP_PITCH and not (net == other and x_next == x):
+                raise LayoutError(f"drops of {net} and {other} at {x / 1000:.3f} and {x_next / 1000:.3f} um "
+                                  f"come closer than {STRAP_PITCH} nm")
+
+    def spans(self):
+        """Return {net: (x0, x1)}, each net's track from its first to its last drop, VSS aside."""
+        spans = {}
+        for net, x, _ in self.drops:
+            if net == SHIELD:
+                continue
+            x0, x1 = spans.get(net, (x, x))
+            spans[net] = (min(x0, x), max(x1, x))
+        result = {}
+        for net, (x0, x1) in spans.items():
+            x0, x1 = x0 - END, x1 + END
+            if x1 - x0 < TRACK_MIN:
+                x1 = x0 + TRACK_MIN
+            result[net] = (x0, x1)
+        return result
+
+    def shield_span(self):
+        """Return the x0 and x1 of the VSS tracks, from the first to the last VSS drop."""
+        xs = [x for net, x, _ in self.drops if net == SHIELD]
+        if not xs:
+            raise LayoutError("the quiet tracks have no VSS drop to tie their shields to")
+        return (min(xs) - END, max(xs) + END)
+
+    def pack(self):
+        """Return the tracks from the bottom up, each a list of (net, x0, x1)."""
+        spans = self.spans()
+        tracks = first_fit({net: span for net, span in spans.items() if net not in self.quiet})
+        quiet = first_fit({net: span for net, span in spans.items() if net in self.quiet})
+        if quiet:
+            x0, x1 = self.shield_span()
+            outside = sorted(net for track in quiet for net, start, end in track if start < x0 or end > x1)
+            if outside:
+                raise LayoutError(f"the tracks of {', '.join(outside)} reach beyond the VSS tracks")
+            for track in quiet:
+                tracks.append([(SHIELD, x0, x1)])
+                tracks.append(track)
+        return tracks
+
+    @property
+    def height(self):
+        return len(self.pack()) * TRACK_PITCH
+
+    def draw(self, canvas, bottom):
+        """Paint the tracks upwards from BOTTOM and return {net: track rect}, VSS aside."""
+        self.check()
+        rects = {}
+        shields = []
+        canvas.note("Route the channel of ports, clocks and shared nets")
+        for index, track in enumerate(self.pack()):
+            y = bottom + TRACK_PITCH // 2 + index * TRACK_PITCH
+            for net, x0, x1 in track:
+                rect = Rect(x0, y - TRACK // 2, x1, y + TRACK - TRACK // 2)
+                canvas.paint("metal3", rect)
+                if net == SHIELD:
+                    shields.append(rect)
+                else:
+                    rects[net] = rect
+        for net, x, y in self.drops:
+            if net == SHIELD:
+                if shields:
+                    strap(canvas, x, min(rect.centre[1] for rect in shields), y)
+                for rect in shields:
+                    via2(canvas, x, rect.centre[1])
+                continue
+            track = rects[net]
+            middle = track.centre[1]
+            strap(canvas, x, middle, y)
+            via2(canvas, x, middle)
+        return rects
+
+
+# The switch block of one side
+
+def unit_nets(switch, number):
+    """The nets of a unit's inner and outer columns; every other unit turns round to share a column."""
+    return (switch.first, switch.second) if number % 2 == 0 else (switch.second, switch.first)
+
+
+def shielded(items):
+    """Put a VSS strap between a gate stub and a quiet column beside it, and beyond a stub at either end.
+
+    ITEMS are ("p" or "n", run) for stubs and ("unit", (switch, number)) for units, from the inner
+    end outwards.
+    """
+    def column(item, end):
+        kind, payload = item
+        return unit_nets(*payload)[end] if kind == "unit" else None
+
+    def stub(item):
+        return item[0] in ("p", "n")
+
+    result = [("shield", None)] if items and stub(items[0]) else []
+    for item, following in zip(items, items[1:]):
+        result.append(item)
+        if (stub(item) and column(following, 0) in QUIET) or (column(item, 1) in QUIET and stub(following)):
+            result.append(("shield", None))
+    if items:
+        result.append(items[-1])
+        if stub(items[-1]):
+            result.append(("shield", None))
+    return result
+
+
+@dataclass
+class Unit:
+    """One finger of a switch: the nfet and pfet drawn at one x, and the nets of its two columns."""
+    switch: Switch
+    u: int
+    nets: tuple
+    nfet: Mos | None = None
+    pfet: Mos | None = None
+
+
+class Block:
+    """The switches of one side in an nfet row under a pfet row, wired by metal2 straps.
+
+    Positions along the row are kept as U, which grows away from the axis; x is U on the P side and
+    -U on the N side, so that the two blocks mirror each other.
+    """
+
+    def __init__(self, side, sizes, inner):
+        self.side = side
+        self.sign = 1 if side == "P" else -1
+        self.nets = side_nets(side)
+        self.sizes = sizes
+        self.units = []
+        self.stubs = []      # (u, net, "n" or "p")
+        self.runs = []       # (gate net, kind, [units], stub u)
+        self.shields = []    # u of the VSS straps
+        self.place(inner)
+
+    def x(self, u):
+        return self.sign * u
+
+    def rect(self, u0, y0, u1, y1):
+        return Rect.span(self.x(u0), y0, self.x(u1), y1)
+
+    def place(self, inner):
+        """Set the U of every unit, gate stub and VSS strap, from INNER outwards.
+
+        Each run of switches that share their gates gets the pfet gate's stub before it and the nfet
+        gate's stub after it, so that one metal1 bar joins the gates of the run in each row.
+        """
+        runs = self.gate_runs()
+        items = []
+        for index, run in enumerate(runs):
+            first = run[0]
+            items += ([("p", index)] if first.p_gate else []) + [
+                ("unit", (switch, number)) for switch in run for number in range(self.unit_count(switch))
+            ] + ([("n", index)] if first.n_gate else [])
+        edge = None
+        last_unit = None
+        run_units = {index: [] for index in range(len(runs))}
+        run_of = {switch.name: index for index, run in enumerate(runs) for switch in run}
+        stubs = {}
+        for kind, payload in shielded(items):
+            half = COLUMN + STRAP // 2 if kind == "unit" else STRAP // 2
+            u = inner + half if edge is None else edge + 140 + half
+            if kind == "unit" and last_unit is not None:
+                u = max(u, last_unit + UNIT_PITCH)
+            edge = u + half
+            if kind == "unit":
+                switch, number = payload
+                unit = Unit(switch, u, unit_nets(switch, number))
+                self.units.append(unit)
+                run_units[run_of[switch.name]].append(unit)
+                last_unit = u
+            elif kind == "shield":
+                self.shields.append(u)
+            else:
+                stubs[(kind, payload)] = u
+        for index, run in enumerate(runs):
+            first = run[0]
+            for kind, gate in (("p", first.p_gate), ("n", first.n_gate)):
+                if gate:
+                    self.stubs.append((stubs[(kind, index)], gate, kind))
+                    self.runs.append((gate, kind, run_units[index], stubs[(kind, index)]))
+        self.inner = inner
+        self.outer = edge
+
+    def gate_runs(self):
+        """Group neighbouring switches whose nfet and pfet gates are both the same."""
+        runs = []
+        for switch in switches(self.side):
+            previous = runs[-1][-1] if runs else None
+            if (previous and switch.n_gate and switch.p_gate
+                    and (previous.n_gate, previous.p_gate) == (switch.n_gate, switch.p_gate)):
+                runs[-1].append(switch)
+            else:
+                runs.append([switch])
+        return runs
+
+    def unit_count(self, switch):
+        counts = [self.sizes[name][3] for name in (switch.nfet, switch.pfet) if name]
+        return max(counts)
+
+    def build(self, rail):
+        """Make the devices of every unit once the VSS rail's y is known."""
+        self.rail = rail
+        self.n_gate = rail + GATE_TO_TAP
+        widths_n = [self.sizes[u.switch.nfet][1] for u in self.units if u.switch.nfet]
+        widths_p = [self.sizes[u.switch.pfet][1] for u in self.units if u.switch.pfet]
+        self.n_top = self.n_gate + GATE_TO_POLY_CONTACT["nfet"] + max(widths_n)
+        self.p_gate = self.n_top + ROW_GAP
+        self.p_top = self.p_gate + GATE_TO_POLY_CONTACT["pfet"] + max(widths_p)
+        self.n_tap = self.p_top + 600
+        by_switch = {}
+        for unit in self.units:
+            by_switch.setdefault(unit.switch.name, []).append(unit)
+        for name, units in by_switch.items():
+            switch = units[0].switch
+            for kind, device in (("n", switch.nfet), ("p", switch.pfet)):
+                if not device:
+                    continue
+                fingers = self.sizes[device][3]
+                # Centre the fewer fingers of one half under the other half's
+                offset = (len(units) - fingers) // 2
+                for number, unit in enumerate(units[offset:offset + fingers]):
+                    self.make(unit, kind, device, number if fingers > 1 else None)
+        self.top = self.n_tap + taps.TAP // 2
+
+    def make(self, unit, kind, device, number):
+        kind_name, finger, length, _ = self.sizes[device]
+        label = f"{device}_{self.side}" + ("" if number is None else f"_{number}")
+        gate = self.n_gate if kind == "n" else self.p_gate
+        offset = GATE_TO_POLY_CONTACT[kind_name]
+        mos = Mos(label, kind_name, finger, length, 1, "bottom", "", unit.nets[0], unit.nets[1],
+                  x=self.x(unit.u), y=gate + offset + finger // 2, extra={"full_metal": True})
+        setattr(unit, "nfet" if kind == "n" else "pfet", mos)
+
+    def devices(self):
+        return [device for unit in self.units for device in (unit.nfet, unit.pfet) if device]
+
+    def well(self):
+        """U of the n-well's ends, 0.4 um beyond the outermost pfet diffusions."""
+        pfets = [unit.pfet for unit in self.units if unit.pfet]
+        reach = pfets[0].width // 2 + 400
+        positions = [self.sign * device.x for device in pfets]
+        return min(positions) - reach, max(positions) + reach
+
+    def draw(self, canvas, channel, bars):
+        """Draw the devices, gate bars, straps and taps; ask CHANNEL for the nets that leave down."""
+        canvas.note(f"Draw the switches of side {self.side}")
+        for device in self.devices():
+            canvas.place(device.instance())
+        for gate, kind, units, stub_u in self.runs:
+            y = self.n_gate if kind == "n" else self.p_gate
+            devices = [unit.nfet if kind == "n" else unit.pfet for unit in units]
+            devices = [device for device in devices if device]
+            pads = [device.gate_bar() for device in devices]
+            reach = [self.sign * stub_u - 160, self.sign * stub_u + 160]
+            x0 = min([pad.x0 for pad in pads] + reach)
+            x1 = max([pad.x1 for pad in pads] + reach)
+            canvas.paint("metal1", Rect(x0, y - 130, x1, y + 130))
+            canvas.via1(self.sign * stub_u, y)
+            channel.drop(gate, self.sign * stub_u, y)
+        for unit in self.units:
+            for column, net in zip((unit.u - COLUMN, unit.u + COLUMN), unit.nets):
+                self.draw_strap(canvas, channel, bars, unit, self.x(column), net)
+        canvas.note(f"Shield the gate stubs of side {self.side} with VSS straps")
+        for u in self.shields:
+            strap(canvas, self.x(u), self.rail, self.p_top)
+            canvas.via1(self.x(u), self.rail)
+            channel.drop(SHIELD, self.x(u), self.rail)
+        self.draw_taps(canvas)
+
+    def draw_strap(self, canvas, channel, bars, unit, x, net):
+        ys = [device.y for device in (unit.nfet, unit.pfet) if device]
+        for y in ys:
+            contact(canvas, x, y)
+        top, bottom = max(ys), min(ys)
+        if net in bars:
+            top = bars[net]
+            via2(canvas, x, top)
+        canvas.paint("metal2", Rect(x - STRAP // 2, bottom - END, x + STRAP // 2, top + END))
+        if net not in bars or net == self.nets["output"]:
+            channel.drop(net, x, bottom)
+
+    def rising(self, bars):
+        """Return {net: [x]} of the straps that climb to a collector bar under the main array."""
+        found = {}
+        for unit in self.units:
+            for column, net in zip((unit.u - COLUMN, unit.u + COLUMN), unit.nets):
+                if net in bars:
+                    found.setdefault(net, []).append(self.x(column))
+        return found
+
+    def draw_taps(self, canvas):
+        canvas.note(f"Draw the taps and the well of side {self.side}")
+        left, right = self.well()
+        strip = self.rect(left + WELL_ENCLOSURE, self.n_tap - taps.TAP // 2, right - WELL_ENCLOSURE,
+                          self.n_tap + taps.TAP // 2)
+        taps.tap(canvas, "n", strip)
+        # Reach below the pfet gates, where each generated device's own well ends
+        canvas.paint("nwell", Rect(strip.x0 - WELL_ENCLOSURE, self.p_gate - 200, strip.x1 + WELL_ENCLOSURE,
+                                   strip.y1 + WELL_ENCLOSURE))
+        tap = self.rect(self.inner, self.rail - taps.TAP // 2, self.outer, self.rail + taps.TAP // 2)
+        taps.tap(canvas, "p", tap)
+
+
+
+class IntegratorLayout:
+    """The layout of dsm_integrator1 from one sizes table."""
+
+    def __init__(self, sizes):
+        self.sizes = device_sizes(sizes)
+        self.requests = array_requests(sizes)
+        self.arrays = {cell: mim.draw(mim.plan(counts), nets, unit, order=order)
+                       for cell, counts, nets, unit, order in self.requests}
+        builder = ota.OtaLayout(sizes)
+        builder.draw()
+        self.ota_labels = {label.text: label.rect for label in builder.canvas.labels}
+        self.ota_box = builder.canvas.bbox()
+        self.canvas = Canvas()
+        self.channel = Channel()
+
+    # Floorplan
+
+    def floorplan(self):
+        main = self.arrays[MAIN]
+        width, height = turned_size(main)
+        self.main_left = -(width // 2 // 5) * 5
+        self.main_right = self.main_left + width
+        # Fix the blocks and the arrays of the band along x first
+        self.line_x = {}
+        for key, offset, line_width in SIDE_LINES:
+            self.line_x[key] = (self.main_right + offset, line_width)
+        outer = self.line_x["top"][0] - 150 - 140 - 600
+        probe = Block("P", self.sizes, 0)
+        span = probe.outer - probe.inner
+        self.blocks = {side: Block(side, self.sizes, outer - span) for side in ("P", "N")}
+        self.band_inner = outer - span
+        # Stack from the bottom: channel, VSS rail, band, main array, OTA
+        self.plan_band()
+        self.channel_bottom = 0
+        self.rail = self.channel_bottom + self.channel_estimate() + 600
+        for block in self.blocks.values():
+            block.build(self.rail)
+        band_top = max(max(block.top for block in self.blocks.values()),
+                       self.array_bottom() + max(self.cmfb_size[1], self.resonator_size[1]))
+        self.main_bottom = band_top + ARRAY_GAP
+        self.main_top = self.main_bottom + height
+        self.ota_y = self.main_top + OTA_GAP
+        self.ota_x = self.centre_ota()
+        self.top = self.ota_y + self.ota_box.y1
+
+    def centre_ota(self):
+        """Shift the OTA off the axis as little as puts both its inputs' stacks beside rows of units."""
+        main = self.arrays[MAIN]
+        inputs = [self.ota_labels[name].centre[0] for name in ("INP", "INN")]
+        for step in range(0, 10000, 5):
+            for shift in (step, -step):
+                if all(clear_of_lanes(main, x + shift - self.main_left) for x in inputs):
+                    return shift
+        raise LayoutError("no shift of the OTA puts its inputs beside rows of the main array")
+
+    def ota_edge(self, sign):
+        return self.ota_x + (self.ota_box.x1 if sign > 0 else self.ota_box.x0)
+
+    def plan_band(self):
+        """Put the resonator and the CMFB array between the blocks, with room for their taps."""
+        self.resonator_size = turned_size(self.arrays[RESONATOR])
+        box = self.arrays[CMFB].bbox()
+        self.cmfb_size = (box.width, box.height)
+        left = -self.band_inner + 400
+        self.resonator_x = left + BUS_TAP + 400
+        self.cmfb_x = self.resonator_x + self.resonator_size[0] + BUS_TAP + 600 + 1000
+        room = self.band_inner - 400 - (self.cmfb_x + self.cmfb_size[0])
+        if room < 0:
+            raise LayoutError(f"the CMFB array overlaps the P switches by {-room / 1000:.3f} um")
+        # Centre the pair of arrays between the blocks
+        shift = (room // 2 // 5) * 5
+        self.resonator_x += shift
+        self.cmfb_x += shift
+
+    def channel_estimate(self):
+        """Height of the channel, from a dry run of every drop at its final x."""
+        dry = Channel()
+        for block in self.blocks.values():
+            for u, net, _ in block.stubs:
+                dry.drop(net, block.x(u), 0)
+            for unit in block.units:
+                for column, net in zip((unit.u - COLUMN, unit.u + COLUMN), unit.nets):
+                    if net not in self.bus_nets() or net == block.nets["output"]:
+                        dry.drop(net, block.x(column), 0)
+            for u in block.shields:
+                dry.drop(SHIELD, block.x(u), 0)
+        for net, x in self.array_drops():
+            dry.drop(net, x, 0)
+        for net, x in self.line_drops():
+            dry.drop(net, x, 0)
+        return dry.height
+
+    def bus_nets(self):
+        return {"BOTTOMP", "BOTTOMN", "OUTP", "OUTN"}
+
+    def array_bottom(self):
+        return self.rail + 600 + BUS_TAP + 700
+
+    # Placement of the arrays
+
+    def place_arrays(self):
+        main = self.arrays[MAIN]
+        self.main = Placed(MAIN, main, (self.main_left, self.main_top), True)
+        resonator = self.arrays[RESONATOR]
+        bottom = self.array_bottom()
+        self.resonator = Placed(RESONATOR, resonator, (self.resonator_x, bottom + self.resonator_size[1]),
+                                True)
+        self.cmfb = Placed(CMFB, self.arrays[CMFB], (self.cmfb_x, bottom), False)
+        for placed in (self.main, self.resonator, self.cmfb):
+            orientation = TURN if placed.turned else ""
+            self.canvas.getcell(placed.cell, placed.cell, placed.origin, placed.box, orientation)
+        box = Rect(self.ota_edge(-1), self.ota_y, self.ota_edge(1), self.ota_y + self.ota_box.y1)
+        self.canvas.getcell(ota.CELL, "OTA", (self.ota_x, self.ota_y), box)
+
+    def bus_y(self, net):
+        """Centre y of one of the main array's horizontal buses."""
+        return self.main.pin(net).centre[1]
+
+    def array_drops(self):
+        """Return [(net, x)] for the band arrays' drops into the channel, at their final x."""
+        drops = []
+        resonator = self.arrays[RESONATOR]
+        width = self.resonator_size[0]
+        # Turned, the bottom plates' buses run along the lower edge; tap them beside the rows of units
+        clear = [along for along in range(0, width, 5) if clear_of_lanes(resonator, along)]
+        first = clear[0]
+        second = next(along for along in clear if along >= first + STRAP_PITCH)
+        drops.append(("RESONATORN", self.resonator_x + first))
+        drops.append(("RESONATORP", self.resonator_x + second))
+        drops.append(("TOPN", self.resonator_x - BUS_TAP))
+        drops.append(("TOPP", self.resonator_x + width + BUS_TAP))
+        for net, pin in self.arrays[CMFB].pins().items():
+            if net != "VSS":
+                drops.append((net, self.cmfb_x + pin.centre[0]))
+        return drops
+
+    def line_drops(self):
+        drops = []
+        for side, sign in (("P", 1), ("N", -1)):
+            nets = side_nets(side)
+            for key in DROPPED_LINES:
+                if side == "N" and key in P_ONLY:
+                    continue
+                x, _ = self.line_x[key]
+                drops.append((nets[key], sign * x))
+        return drops
+
+    # Drawing
+
+    def draw(self):
+        self.floorplan()
+        self.place_arrays()
+        canvas = self.canvas
+        bars = {}
+        for side in ("P", "N"):
+            nets = side_nets(side)
+            bars[nets["output"]] = self.main_bottom - 700
+            bars[nets["bottom"]] = self.main_bottom - 700 - TRACK_PITCH
+        for block in self.blocks.values():
+            block.draw(canvas, self.channel, bars)
+            self.draw_bus_taps(block, bars)
+        self.draw_summing()
+        for side in ("P", "N"):
+            self.draw_corner(side)
+            self.draw_side(side)
+        self.draw_band_arrays()
+        self.draw_rails()
+        self.tracks = self.channel.draw(canvas, self.channel_bottom)
+        self.draw_ports()
+        return canvas
+
+    def draw_bus_taps(self, block, bars):
+        """Join a block's climbing straps in a metal3 bar per net and climb to the bus where it is clear.
+
+        The bottom plate's riser passes the output straps on its way up, so it keeps a strap pitch
+        from them.
+        """
+        canvas = self.canvas
+        rising = block.rising(bars)
+        main = self.arrays[MAIN]
+        taken = []
+        for net in sorted(rising, key=lambda net: bars[net], reverse=True):
+            xs = rising[net]
+            low, high = min(xs), max(xs)
+            middle = snap((low + high) / 2)
+            reach = range(max(low - 8000, self.main.box.x0), min(high + 8000, self.main.box.x1) + 5, 5)
+            candidates = sorted(reach, key=lambda x: (abs(x - middle), x))
+            blocked = [x for other, positions in rising.items() if other != net and bars[other] > bars[net]
+                       for x in positions] + taken
+            risers = []
+            for x in candidates:
+                if not clear_of_lanes(main, x - self.main.box.x0):
+                    continue
+                if any(abs(x - other) < STRAP_PITCH for other in blocked):
+                    continue
+                if any(abs(x - other) < PAD_LENGTH + 300 for other in risers + taken):
+                    continue
+                if any(abs(x - strap_x) < STRAP_PITCH and x != strap_x for strap_x in xs):
+                    continue
+                risers.append(x)
+                if len(risers) == 2:
+                    break
+            if not risers:
+                raise LayoutError(f"no clear place for {net} to climb onto its bus of the main array")
+            taken += risers
+            y = bars[net]
+            bus = self.bus_y(net)
+            canvas.note(f"Collect {net} under the main array and climb onto its bus")
+            span = xs + risers
+            canvas.paint("metal3", Rect(min(span) - END, y - TRACK // 2, max(span) + END,
+                                        y + TRACK - TRACK // 2))
+            for x in risers:
+                if x not in xs:
+                    via2(canvas, x, y)
+                canvas.paint("metal2", Rect(x - STRAP // 2, y - END, x + STRAP // 2, bus + END))
+                stack(canvas, x, bus)
+
+    def draw_summing(self):
+        """Drop the OTA inputs straight onto the summing buses along the main array's top edge."""
+        canvas = self.canvas
+        canvas.note("Drop the OTA inputs onto the SUMP and SUMN buses")
+        for port, net in (("INP", "SUMP"), ("INN", "SUMN")):
+            pin = self.ota_labels[port]
+            x0, x1 = self.ota_x + pin.x0, self.ota_x + pin.x1
+            y = self.bus_y(net)
+            canvas.paint("metal2", Rect(x0, y - END, x1, self.ota_y + pin.y1))
+            stack(canvas, self.ota_x + pin.centre[0], y)
+            canvas.text(net, "metal2", Rect(x0, self.main_top + 200, x1, self.main_top + 500))
+
+    def draw_corner(self, side):
+        """Draw MSUM beside the OTA, between the TOP and summing buses, with its own substrate tap."""
+        canvas = self.canvas
+        sign = 1 if side == "P" else -1
+        nets = side_nets(side)
+        kind, finger, length, _ = self.sizes["MSUM"]
+        u = self.corner_u()
+        tap_y = self.main_top + 500
+        y = tap_y + 600 + finger // 2
+        mos = Mos(f"MSUM_{side}", kind, finger, length, 1, "top", "", "", "", x=sign * u, y=y,
+                  extra={"full_metal": True})
+        canvas.note(f"Draw MSUM of side {side}")
+        canvas.place(mos.instance())
+        # Run the summing column down to its bus
+        x = sign * (u - COLUMN)
+        contact(canvas, x, y)
+        bus = self.bus_y(nets["summing"])
+        canvas.paint("metal2", Rect(x - STRAP // 2, bus - END, x + STRAP // 2, y + END))
+        stack(canvas, x, bus)
+        # Run the top plate column out to the TOP line on metal1
+        line = sign * self.line_x["top"][0]
+        x = sign * (u + COLUMN)
+        canvas.paint("metal1", Rect.span(x - sign * 130, y - 150, line + sign * 160, y + 150))
+        canvas.via1(line, y)
+        self.corner_top_y = y
+        # Run the gate out to the P2E line
+        gate = mos.gate_bar()
+        line = sign * self.line_x["P2E"][0]
+        start = gate.x0 if sign > 0 else gate.x1
+        canvas.paint("metal1", Rect.span(start, gate.y0, line + sign * 160, gate.y1))
+        canvas.via1(line, gate.centre[1])
+        self.corner_gate_y = gate.centre[1]
+        # Tap the substrate and tie it to the VSS line
+        strip = Rect.span(sign * (u - 600), tap_y - taps.TAP // 2, sign * (u + 600), tap_y + taps.TAP // 2)
+        taps.tap(canvas, "p", strip)
+        line = sign * self.line_x["VSS"][0]
+        canvas.paint("metal1", Rect.span(sign * (u - 460), tap_y - 150, line + sign * 300, tap_y + 150))
+        canvas.via1(line, tap_y)
+        self.corner_tap_y = tap_y
+
+    def corner_u(self):
+        """U of MSUM: near the main array's corner, its summing column beside a row of units."""
+        main = self.arrays[MAIN]
+        for u in range(self.main_right - 2200, self.main_right - 12000, -5):
+            if all(clear_of_lanes(main, sign * (u - COLUMN) - self.main_left) for sign in (1, -1)):
+                return u
+        raise LayoutError("no place for MSUM beside a row of the main array")
+
+    def draw_side(self, side):
+        """Run the side lines and join them to the OTA, the main array and the band."""
+        canvas = self.canvas
+        sign = 1 if side == "P" else -1
+        nets = side_nets(side)
+        canvas.note(f"Run the side lines of side {side}")
+        edge = self.ota_edge(sign)
+        ota_y = self.ota_y
+        block = self.blocks[side]
+        for key, _, width in SIDE_LINES:
+            if side == "N" and key in P_ONLY:
+                continue
+            x = sign * self.line_x[key][0]
+            if key == "output":
+                pin = self.ota_labels[nets["output"]]
+                top = ota_y + pin.centre[1]
+                bottom = self.bus_y(nets["output"])
+                self.ota_jumper(pin, x, sign)
+                self.bus_jumper(nets["output"], x, sign, two=True)
+            elif key == "top":
+                top = self.corner_top_y
+                bottom = self.rail + 600
+                self.bus_jumper(nets["top"], x, sign)
+            elif key == "P2E":
+                top = self.corner_gate_y
+                bottom = self.rail + 600
+            elif key == "guard":
+                top = self.corner_tap_y
+                bottom = self.rail
+                canvas.via1(x, top)
+                canvas.via1(x, bottom)
+            elif key in ("CMG", "REPLICA"):
+                pin = self.ota_labels["CMFB" if key == "CMG" else "REPLICA"]
+                top = ota_y + pin.centre[1]
+                bottom = self.rail + 600
+                self.ota_jumper(pin, x, sign)
+            elif key == "VSS":
+                pin = self.ota_labels["VSS"]
+                top = ota_y + pin.centre[1]
+                bottom = self.rail
+                canvas.paint("metal1", Rect.span(edge - sign * 300, ota_y + pin.y0, x + sign * 300,
+                                                 ota_y + pin.y1))
+                canvas.via1(x, top)
+                if side == "P":
+                    self.main_vss(x)
+            else:
+                pin = self.ota_labels["VDDA"]
+                top = ota_y + pin.y1 - 150
+                bottom = block.n_tap
+                canvas.paint("metal1", Rect.span(edge - sign * 300, ota_y + pin.y0, x + sign * 300,
+                                                 ota_y + pin.y1))
+                canvas.via1(x, top)
+                tap = Rect.span(block.x(block.well()[1] - 2 * WELL_ENCLOSURE), block.n_tap - 150,
+                                x + sign * 300, block.n_tap + 150)
+                canvas.paint("metal1", tap)
+                canvas.via1(x, block.n_tap)
+            canvas.paint("metal2", Rect(x - width // 2, min(top, bottom) - END, x + width // 2,
+                                        max(top, bottom) + END))
+            if key in DROPPED_LINES:
+                self.channel.drop(nets[key], x, bottom)
+        # Join the VSS line to the rail of the band
+        x = sign * self.line_x["VSS"][0]
+        canvas.via1(x, self.rail)
+        if side == "N":
+            pin = self.ota_labels["IBIAS"]
+            self.ibias = Rect(-self.half_width(), ota_y + pin.y0, self.ota_edge(-1) + 300, ota_y + pin.y1)
+            canvas.paint("metal1", self.ibias)
+
+    def half_width(self):
+        return self.line_x["VDDA"][0] + self.line_x["VDDA"][1] // 2 + SIDE
+
+    def ota_jumper(self, pin, x, sign):
+        """Run an OTA pin's metal1 out to a side line at X."""
+        y0, y1 = self.ota_y + pin.y0, self.ota_y + pin.y1
+        edge = self.ota_edge(sign)
+        self.canvas.paint("metal1", Rect.span(edge - sign * 300, y0, x + sign * 160, y1))
+        self.canvas.via1(x, snap((y0 + y1) / 2))
+
+    def bus_jumper(self, net, x, sign, two=False):
+        """Carry a main-array bus on metal4 past the array's side to a side line at X."""
+        pin = self.main.pin(net)
+        edge = self.main.box.x1 if sign > 0 else self.main.box.x0
+        y = pin.centre[1]
+        reach = 500 + 165 if two else 165
+        self.canvas.paint("metal4", Rect.span(edge - sign * 300, pin.y0, x + sign * reach, pin.y1))
+        for dx in ((-250, 250) if two else (0,)):
+            stack(self.canvas, x + dx, y)
+        if two:
+            self.canvas.paint("metal3", Rect(x - 250 - PAD // 2, y - TRACK // 2, x + 250 + PAD // 2,
+                                             y + TRACK - TRACK // 2))
+
+    def main_vss(self, x):
+        """Carry the main array's dummy ring on metal4 out to the VSS line."""
+        pin = self.main.pin("VSS")
+        y = snap(pin.centre[1])
+        self.canvas.paint("metal4", Rect(pin.x1 - 1000, y - 500, x + 300, y + 500))
+        self.canvas.paint("metal3", Rect(x - PAD_LENGTH // 2, y - 250 - TRACK // 2, x + PAD_LENGTH // 2,
+                                         y + 250 + TRACK // 2))
+        for dy in (-250, 250):
+            stack(self.canvas, x, y + dy)
+
+    def draw_band_arrays(self):
+        """Tap the resonator and CMFB arrays and drop their nets into the channel."""
+        canvas = self.canvas
+        canvas.note("Tap the resonator array")
+        resonator = self.resonator
+        box = resonator.box
+        for net, x in ((n, x) for n, x in self.array_drops() if n.startswith("RESONATOR")):
+            y = resonator.pin(net).centre[1]
+            stack(canvas, x, y)
+            strap(canvas, x, y, y)
+            self.channel.drop(net, x, y)
+        for net, sign in (("TOPN", -1), ("TOPP", 1)):
+            pin = resonator.pin(net)
+            edge = box.x0 if sign < 0 else box.x1
+            x = edge + sign * BUS_TAP
+            canvas.paint("metal4", Rect.span(edge - sign * 300, pin.y0, x + sign * 165, pin.y1))
+            y = pin.centre[1]
+            stack(canvas, x, y, upright=True)
+            self.channel.drop(net, x, y)
+        pin = resonator.pin("VSS")
+        x = box.x1 + BUS_TAP + 600
+        y = snap(pin.centre[1])
+        canvas.paint("metal4", Rect(pin.x1 - 1000, y - 165, x + 165, y + 165))
+        stack(canvas, x, y)
+        self.vss_drop(x, y)
+
+        canvas.note("Tap the CMFB array at the lower ends of its buses")
+        cmfb = self.cmfb
+        # Keep the upright pads' metal3 clear of the lowest capm
+        y = cmfb.box.y0 - BUS_TAP - 300
+        for net, pin in self.arrays[CMFB].pins().items():
+            if net == "VSS":
+                continue
+            rect = cmfb.rect(pin)
+            x = rect.centre[0]
+            canvas.paint("metal4", Rect(rect.x0, y - 165, rect.x1, rect.y0 + 300))
+            stack(canvas, x, y, upright=True)
+            self.channel.drop(net, x, y)
+        ring = cmfb.rect(self.arrays[CMFB].ring_row(0))
+        x = snap(ring.centre[0])
+        canvas.paint("metal4", Rect(x - 500, y - 165, x + 500, ring.y0 + 300))
+        stack(canvas, x, y, upright=True)
+        self.vss_drop(x, y)
+
+    def vss_drop(self, x, y):
+        """Run metal2 from Y down to the VSS rail at X and land on it."""
+        self.canvas.paint("metal2", Rect(x - STRAP // 2, self.rail - END, x + STRAP // 2, y + END))
+        self.canvas.via1(x, self.rail)
+
+    def draw_rails(self):
+        canvas = self.canvas
+        canvas.note("Run the VSS rail along the band")
+        x = self.line_x["VSS"][0] + 300
+        canvas.paint("metal1", Rect(-x, self.rail - 150, x, self.rail + 150))
+
+    def draw_ports(self):
+        canvas = self.canvas
+        index = {name: number + 1 for number, name in enumerate(PORT_ORDER)}
+        places = {}
+        for net, rect in self.tracks.items():
+            if net in index:
+                places[net] = ("metal3", Rect(rect.x0, rect.y0, rect.x0 + TRACK, rect.y1))
+        for side, sign in (("P", 1), ("N", -1)):
+            net = side_nets(side)["output"]
+            x, width = self.line_x["output"]
+            y = snap((self.bus_y(net) + self.ota_y) / 2)
+            places[net] = ("metal2", Rect.span(sign * (x - width // 2), y, sign * (x + width // 2), y + 600))
+        for net in ("VSS", "VDDA"):
+            x, width = self.line_x[net]
+            y = self.main_bottom + 1000
+            places[net] = ("metal2", Rect(x - width // 2, y, x + width // 2, y + 600))
+        rect = self.ibias
+        places["IBIAS"] = ("metal1", Rect(rect.x0, rect.y0, rect.x0 + 300, rect.y1))
+        missing = [name for name in PORT_ORDER if name not in places]
+        if missing:
+            raise LayoutError(f"no place for the ports {', '.join(missing)}")
+        for name in PORT_ORDER:
+            layer, rect = places[name]
+            canvas.label(name, layer, rect, index[name])
+
+
+def layout(sizes):
+    """Return the canvas of dsm_integrator1 for a sizes table."""
+    return IntegratorLayout(sizes).draw()

@@ -1,0 +1,29 @@
+"""Copies of the project built in a scratch folder."""
+
+import subprocess
+import sys
+
+import pytest
+
+EXCLUDED = (".venv", "build", ".git", ".pytest_cache")
+BUILD_MINUTES = 15
+
+
+def copy(source, destination):
+    excludes = [f"--exclude={name}" for name in EXCLUDED]
+    subprocess.run(["rsync", "-a", *excludes, f"{source}/", f"{destination}/"], check=True)
+
+
+def build(folder, cell):
+    """Run make build in FOLDER and return the merged netlist of CELL."""
+    log = folder / "make_build.log"
+    try:
+        result = subprocess.run(["make", "build", f"PYTHON={sys.executable}"], cwd=folder,
+                                capture_output=True, text=True, timeout=BUILD_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"make build in {folder} did not finish within {BUILD_MINUTES} minutes")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
+        pytest.fail(f"make build in {folder} failed with exit code {result.returncode}:\n{tail}")
+    return folder / "build" / "merged" / f"{cell}.spice"

@@ -1,0 +1,56 @@
+"""A planted CMFB with too much gain against the integrator's own rows."""
+
+import os
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from hone import benches, spec
+from project_copy import build, copy
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCH = Path(__file__).parent / "cases" / "settle" / "cmfb_gain.patch"
+CORNER = "ss_hot"
+
+
+def rows():
+    """Limits of the integrator's own rows in the signoff configuration."""
+    table = tomllib.loads((ROOT / "signoff" / "modulator.toml").read_text())
+    limits = {row["name"]: row.get("max") for row in table["spec"]}
+    return limits["integrator1_settling"], limits["integrator1_common_mode"]
+
+
+def planted(folder):
+    """The settle figures of a copy with the planted CMFB, rebuilt through make build."""
+    missing = [command for command in ("rsync", "patch", "make", "magic", "signoff")
+               if shutil.which(command) is None]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not on the PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    copy(ROOT, folder)
+    patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(PATCH)], cwd=folder,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, f"{PATCH} does not apply:\n{patched.stdout}{patched.stderr}"
+    print(f"patched a copy in {folder}, running make build")
+    merged = build(folder, "dsm_integrator1")
+    design = spec.load_design(ROOT / "designs" / "modulator.toml")
+    limits = spec.load_limits(ROOT / "signoff" / "modulator.limits.toml")
+    corner = {corner.name: corner for corner in spec.corners(design, limits)}[CORNER]
+    found = benches.run("settle", corner, [merged], folder / "settle")
+    print(f"planted CMFB at {CORNER}: error {found['error1_pct']:.4f} %, "
+          f"common mode {found['common_mode_mv']:.2f} mV")
+    return found
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
+    "listed miss: hone layout places the CMFB array in a fixed band beside the switch blocks, and with CC "
+    "at 30 units it stops with 'the CMFB array overlaps the P switches by 30.845 um', so the copy never "
+    "reaches the settle bench"))
+def test_integrator_rows_catch_the_planted_cmfb(tmp_path):
+    settling, common_mode = rows()
+    found = planted(tmp_path)
+    assert found["error1_pct"] > settling or found["common_mode_mv"] > common_mode

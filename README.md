@@ -5,8 +5,8 @@ switched-capacitor modulator on SKY130. The first design is a differential 1-bit
 at 25.6 MHz with an oversampling ratio of 32 (designs/modulator.toml). Its specification table is
 signoff/modulator.limits.toml, a locked copy that you never edit.
 
-Today HONE solves and range-scales the loop (`hone loop`) and builds the first cell, the
-folded-cascode OTA `dsm_ota`, from sizing to sign-off. The other cells and rows stand on the pending
+Today HONE solves and range-scales the loop (`hone loop`) and builds the first two cells from sizing
+to sign-off, the folded-cascode OTA `dsm_ota` and the first integrator `dsm_integrator1`. The other cells and rows stand on the pending
 list, signoff/pending.
 
 ## Set-up
@@ -38,11 +38,11 @@ Each stage reads files and writes files, so you can rerun one alone with `.venv/
 | `hone spec` | designs/modulator.toml, the limits file | a summary of the design, or an error naming the bad field (exit code 2) |
 | `hone loop` | designs/modulator.toml | build/loop.json with the coefficients, NTF, STF, integrator peaks and capacitor units, and a summary; exit code 2 for a bad field, 1 for a loop that cannot be scaled |
 | `hone devices` | the kit's models | build/devices/, gm/Id tables of nfet_01v8 and pfet_01v8 at four corners |
-| `hone size` | the design, the OTA rows of signoff/modulator.toml, build/devices/ | designs/modulator/sizes.toml (committed, generated) |
+| `hone size` | the design, the OTA rows of signoff/modulator.toml, build/devices/, build/loop.json | designs/modulator/sizes.toml (committed, generated), after the settle bench on the schematic |
 | `hone netlist` | the sizes | build/netlist/CELL.spice from the jinja2 templates in hone/netlist/templates |
 | `hone layout` | the sizes | build/layout/CELL.tcl, then build/gds/CELL.gds through Magic |
 | `hone merge CELL` | build/extracted/CELL.spice | build/merged/CELL.spice, one kit device for each group of parallel fingers |
-| `hone check guard-ring` | a GDS | PASS or FAIL for the p+ ring around the OTA input pair |
+| `hone check guard-ring` | a GDS | PASS or FAIL for the p+ ring around the OTA input pair, found by the labels of its gate nets (`--pair`, INP INN by default) |
 
 `make size` reruns the device tables and the sizing and rewrites the committed sizes file. Commit it
 with the change that moved it. `make test` sizes again into a scratch file and fails on the first line
@@ -101,6 +101,7 @@ array with dummies, in its own well tied to its source, inside a p+ ring on VSS.
 | INP, INN | input | Differential input, common mode at VCMI (0.3 V) |
 | OUTP, OUTN | output | Differential output, common mode at VCM (0.8 V); OUTP rises with INP |
 | CMFB | input | Gate of the NMOS folding sources, driven by the integrator's switched-capacitor CMFB |
+| REPLICA | output | The CMFB level at which the folding sources carry their nominal current, from a replica of one source and its cascode |
 | IBIAS | input | 10 uA into the cell |
 | VDDA | supply | 1.62 V to 1.98 V |
 | VSS | ground | Common ground |
@@ -120,6 +121,53 @@ half-gain points of the swing inside the sweep. The rows are the design's own bu
 
 The figures of the last sign-off run are in build/signoff/modulator/report.json and build/signoff/modulator/spec/table.md.
 
+## The first integrator
+
+`dsm_integrator1` is the first delaying integrator of the loop. It holds dsm_ota, the sampling
+capacitors CS1 and the integrating capacitors CI1 in one common-centroid MIM array with a ring of
+dummies on VSS, the resonator capacitor CG, a switched-capacitor CMFB and the switches. P1 samples the
+input on the bottom plates of CS1 while the top plates sit at VCMI. P2 takes the bottom plates to VREFP
+or VREFN, as D selects, and moves the charge into CI1, so the output steps by a1*(u - v). CG shares the
+top plate of CS1, samples integrator 2's opposite output in P1 when ZOPT is high and returns to VCM in P2,
+which subtracts g*x2.
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | Modulator input, common mode at VCM |
+| OUTP, OUTN | output | x1, common mode at VCM; OUTP rises with INP |
+| X2P, X2N | input | Output of integrator 2, for the resonator path |
+| VREFP, VREFN | input | DAC references, 1.25 V and 0.35 V |
+| VCM, VCMI | input | Output and OTA input common modes, 0.8 V and 0.3 V |
+| IBIAS | input | 10 uA into the OTA |
+| P1, P1_B, P1E | input | Phase 1, its complement, and its early version for the top plates |
+| P2, P2_B, P2E | input | Phase 2, its complement, and its early version for the summing-node switches |
+| P2D, P2D_B, P2DB, P2DB_B | input | P2 AND D, P2 AND DB, and their complements |
+| P1Z, P1Z_B | input | P1 AND ZOPT and its complement |
+| VDDA, VSS | supply | Analog supply and ground |
+
+The CMFB couples the outputs to the OTA's CMFB input through CC. In P2 a refresh capacitor CR on each
+side holds VCM minus the OTA's REPLICA output, and in P1 it joins CC, so the output common mode settles
+at VCM. Every capacitor is a whole number of 5 um x 5 um cap_mim_m3_1 units, and CG is one smaller unit.
+
+`hone size` takes CS1 and CI1 from build/loop.json and checks CS1 against the kT/C minimum at 125 C,
+with the in-band thermal noise 13 dB below the quantization noise of the ideal loop. It reads the
+on-resistance of every switch from an ngspice operating point of the switch as drawn, at ss_hot and at
+ss, -40 C, 1.62 V, and widens it until its time constant meets the budget at ss_hot. Every miss at the
+cold corner is written into the sizes file and not hidden. It then runs the settle bench on the
+schematic and writes the predicted error beside the budget of 0.05 %.
+
+Its bench, benches/settle.sp, drives the cell from ideal clocks with the planned timing at ss_hot, so
+P2E is high for 17.4 ns. It applies the largest step of the loop, input at +0.707 of full scale while the
+DAC adds full scale, reads the output at the end of P2E, and repeats with P2 held ten periods longer for
+the settled value.
+
+| Row | Limit |
+|---|---|
+| integrator1_settling | at most 0.1 % |
+| integrator1_common_mode | at most 37.5 mV off VCM at the end of P2E |
+
+The specification's settling rows take the worst of both integrators, so they wait for integrator 2.
+
 ## Tests
 
 `make test` runs pytest on tests/. Test inputs that the project writes are in tests/cases/. The planted
@@ -131,9 +179,12 @@ signoff/modulator.toml.
 | swapped_a2_b | tests/faults/swap_a2_b.patch swaps a2 and b in the coefficient solver | `make check-loop`, the proof that both Boser-Wooley solutions give NTF = (1-z^-1)^2 and STF = z^-2 |
 | no_guard_ring | tests/faults/no_guard_ring.patch leaves out the ring around the input pair | `make check-guard-ring` |
 
-Two cases fail on purpose and stand as listed misses (pytest xfail, strict). A rectangular window
+Three cases fail on purpose and stand as listed misses (pytest xfail, strict). A rectangular window
 reads no lower than Hann on the one frame of tests/test_loop_spectrum.py, although it does on average
 (doc/loop.md). The Silva-Steensgaard loop-filter input carries a trace of the tone that stands out on a
 65536-point frame, because the error of a 1-bit quantizer holds the tone (tests/test_loop_simulate.py).
+The settle bench reads 0.023 % on the design review's capacitive integrator with a CMFB gain of 1, 2.1
+times the review's 0.011 %, of which the shorter P2E window explains about 1.4 times
+(tests/test_settle_review_case.py).
 
 `.venv/bin/python benches/loop_speed.py` prints the time of the behavioural loops on 65536 samples.
