@@ -214,15 +214,15 @@ def test_predicted_gain_by_hand(tmp_path, monkeypatch):
 
 
 def test_input_pair_meets_the_ugf_where_it_binds():
-    """At 150 MHz the loop UGF, not the cold tail margin, sets the input width."""
+    """At 220 MHz the loop UGF, not the cold tail margin, sets the input width."""
     design, corners = _corners()
     tables = ota.load_tables(DEVICES, corners)
-    budget = ota.budget_from_rows(ROWS, ugf_hz=150e6)
+    budget = ota.budget_from_rows(ROWS, ugf_hz=220e6)
     sizes = ota.size(design, tables, budget)
     device = sizes.devices["MP1"]
     # Need gm = 2 pi f C / beta at the guarded UGF
-    gm_needed = 150e6 * budget.ugf_guard * 2 * math.pi * budget.load_f / budget.feedback_factor
-    point = tables[("pfet", "ss_hot")].at_id_per_um(device["l"], 75e-6 / device["w"])
+    gm_needed = 220e6 * budget.ugf_guard * 2 * math.pi * budget.load_f / budget.feedback_factor
+    point = tables[("pfet", "ss_hot")].at_id_per_um(device["l"], budget.tail_current_a / 2 / device["w"])
     gm = point.gm_per_um * device["w"]
     print(f"MP1 {device['w']:.2f} um: gm at ss_hot {gm * 1e3:.4f} mS, needed {gm_needed * 1e3:.4f} mS")
     assert device["w"] > ota.size(design, tables, ota.budget_from_rows(ROWS)).devices["MP1"]["w"] * 1.2
