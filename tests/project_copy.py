@@ -1,5 +1,7 @@
 """Copies of the project built in a scratch folder."""
 
+import os
+import shutil
 import subprocess
 import sys
 
@@ -7,6 +9,16 @@ import pytest
 
 EXCLUDED = (".venv", "build", ".git", ".pytest_cache")
 BUILD_MINUTES = 15
+
+
+def require_tools():
+    """Fail rather than skip without the layout tools and the kit."""
+    missing = [command for command in ("rsync", "patch", "make", "magic", "signoff")
+               if shutil.which(command) is None]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not on the PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
 
 
 def copy(source, destination):

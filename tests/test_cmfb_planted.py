@@ -1,7 +1,5 @@
 """A planted CMFB with too much gain against the integrator's own rows."""
 
-import os
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -9,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from hone import benches, spec
-from project_copy import build, copy
+from project_copy import build, copy, require_tools
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = Path(__file__).parent / "cases" / "settle" / "cmfb_gain.patch"
@@ -25,12 +23,7 @@ def rows():
 
 def planted(folder):
     """The settle figures of a copy with the planted CMFB, rebuilt through make build."""
-    missing = [command for command in ("rsync", "patch", "make", "magic", "signoff")
-               if shutil.which(command) is None]
-    if missing:
-        pytest.fail(f"{', '.join(missing)} not on the PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
+    require_tools()
     copy(ROOT, folder)
     patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(PATCH)], cwd=folder,
                              capture_output=True, text=True)

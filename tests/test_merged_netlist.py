@@ -1,8 +1,6 @@
 """The merged OTA netlist against Magic's own."""
 
 import math
-import os
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from hone import benches, spec
-from project_copy import build, copy
+from project_copy import build, copy, require_tools
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "dsm_ota"
@@ -92,13 +90,7 @@ def test_merged_netlist_simulates_as_magic_netlist(tmp_path):
 
 
 def test_wider_wire_changes_merged_wiring(tmp_path):
-    # Fail rather than skip without the layout tools
-    missing = [command for command in ("rsync", "patch", "make", "magic", "signoff")
-               if shutil.which(command) is None]
-    if missing:
-        pytest.fail(f"{', '.join(missing)} not on the PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
+    require_tools()
     if not WIDER_WIRE.is_file():
         pytest.fail(f"{WIDER_WIRE} is missing")
 

@@ -412,18 +412,8 @@ class ArrayLayout:
     def lane_pieces(self, gap, lower, upper):
         """Return the lane segments of one channel, before packing."""
         reach = {}
-        for row, rising in ((lower, True), (upper, False)):
-            if row is None:
-                continue
-            for column in range(1, self.plan.columns - 1):
-                name = self.plan.grid[row][column]
-                top_span, bottom_span = self.stubs(column, rising)
-                if name is None:
-                    reach.setdefault(self.ground, []).append(centre(top_span))
-                    continue
-                top, bottom = self.nets[name]
-                reach.setdefault(top, []).append(centre(top_span))
-                reach.setdefault(bottom, []).append(centre(bottom_span))
+        for _, _, _, span, net, _ in self.channel_stubs(lower, upper):
+            reach.setdefault(net, []).append(centre(span))
         pieces = []
         for net, xs in reach.items():
             if net in self.right_bus:
@@ -538,6 +528,15 @@ class ArrayLayout:
                 canvas.paint("metal3", Rect(piece.x0, y0, piece.x1, y1))
                 for x in piece.vias:
                     canvas.paint("via3", Rect(x - VIA // 2, y0, x + VIA // 2, y1))
+        for row, column, rising, span, net, plate in self.channel_stubs(lower, upper):
+            self.stub(row, column, span, lane_of[net], rising, plate)
+
+    def channel_stubs(self, lower, upper):
+        """Yield (row, column, rising, span, net, plate) for each stub of the rows beside a channel.
+
+        A dummy gives one stub from its top plate to the ground lane, an active unit one from its top
+        plate and one from its bottom plate's strip.
+        """
         for row, rising in ((lower, True), (upper, False)):
             if row is None:
                 continue
@@ -545,11 +544,11 @@ class ArrayLayout:
                 name = self.plan.grid[row][column]
                 top_span, bottom_span = self.stubs(column, rising)
                 if name is None:
-                    self.stub(row, column, top_span, lane_of[self.ground], rising, plate=True)
+                    yield row, column, rising, top_span, self.ground, True
                     continue
                 top, bottom = self.nets[name]
-                self.stub(row, column, top_span, lane_of[top], rising, plate=True)
-                self.stub(row, column, bottom_span, lane_of[bottom], rising, plate=False)
+                yield row, column, rising, top_span, top, True
+                yield row, column, rising, bottom_span, bottom, False
 
     def stub(self, row, column, span, lane, rising, plate):
         """Run metal4 from a top plate (PLATE) or a strip to the lane between LANE's y."""

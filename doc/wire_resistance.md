@@ -1,7 +1,7 @@
-# Wire resistance of dsm_ota
+# Wire resistance of dsm_ota and dsm_integrator1
 
 The benches simulate the merged copy of each cell's netlist, extracted with wiring capacitance only.
-This page records the OTA bench once on Magic's netlist with wire resistance, which CI does not
+This page records the OTA bench and the settle bench once on Magic's netlists with wire resistance, which CI does not
 simulate, beside the figures of the merged copy.
 
 ## The run
@@ -57,3 +57,34 @@ after it.
 
 The faults check now rebuilds through `make build`, which extracts and merges the layout of each
 fault, so it grew from 13 s to 21 s on 8 cores.
+
+## The first integrator
+
+You repeat the settle run from the project's root after `make build`:
+
+```
+signoff sim signoff/modulator.toml settle --corner ss_hot --samples 0 -D parasitics=rc -D merged= -j 1 --out build/signoff/wire_resistance
+signoff run signoff/modulator.toml --only pex -D parasitics=rc -D merged= --out build/signoff/wire_resistance_pex
+```
+
+The pex item of the second command reported 2989 fF and 13313 resistors of wiring for dsm_integrator1.
+The runs were made on the sources of commit 428a548.
+
+The settle bench did not finish within its 5 minutes on the resistance netlist. Its deck,
+build/signoff/wire_resistance/spec/settle/ss_hot/run.sp, was then run by ngspice alone with
+signoff's start-up settings (`ngbehavior=hsa`, one thread), with `warm=4` and `hold_periods=4` in place
+of 24 and 10, so that it finished in 12 minutes. The same shortened deck ran on the merged
+capacitance-only netlist for the comparison. Four clocks leave the summing nodes 38 mV to 46 mV off
+VCMI, so these figures are for the comparison only. The row's own figure comes from the full deck.
+
+| Figure at ss_hot | Merged, full deck | Merged, short deck | Resistance, short deck |
+|---|---|---|---|
+| error1_pct (%) | 0.0777 | 0.0935 | 0.1680 |
+| common_mode_mv (mV) | 2.44 | 1.43 | 2.25 |
+| step_v (V) | 0.2399 | 0.2403 | 0.2401 |
+
+The full-deck figure is from `signoff run signoff/modulator.toml` on the same sources. Wire
+resistance raises the settling error from 0.094 % to 0.168 % in the short deck, which is over the
+0.1 % of the row. The wiring of this cell is not ohms against kilohms everywhere: the metal3 and
+metal4 lanes of the MIM arrays and the long side lines carry the summing and output nets. Which
+lines add the time constant has not been found yet.
