@@ -45,8 +45,10 @@ SIDE_LINES = (("output", 1900, 1000), ("top", 2900, 300), ("guard", 3500, 300), 
 # Lines that only the P side has, and the lines that go on down into the channel
 P_ONLY = ("CMG", "REPLICA")
 DROPPED_LINES = ("top", "guard", "CMG", "REPLICA", "VSS", "P2E")
-# Lanes of the arrays from the lowest up, each side's nets mirrored about the middle
+# Lanes of the arrays from the lowest up. Keep SUMP and SUMN last, on the outer top-plate buses, where
+# the OTA's input stacks pass DRC. Beside each output lies its own summing lane, never the other's.
 MAIN_ORDER = ("TOPP", "BOTTOMP", "BOTTOMN", "TOPN", "SUMP", "OUTN", "OUTP", "SUMN")
+# Mirror each side's nets about the middle of the CMFB array's lanes
 CMFB_ORDER = ("OUTP", "SENSEP", "REFRESHP", "CMG", "REFRESHN", "SENSEN", "OUTN")
 
 
