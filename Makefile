@@ -7,7 +7,7 @@ ENVIRONMENT = $(filter $(VENV_PYTHON),$(PYTHON))
 DESIGN ?= designs/modulator.toml
 SIZES = designs/modulator/sizes.toml
 SIGNOFF = signoff/modulator.toml
-CELLS = dsm_ota dsm_integrator1
+CELLS = dsm_ota dsm_ota2 dsm_integrator1 dsm_integrator2
 
 .PHONY: all build loop devices size netlist layout extract merge check-loop check-guard-ring signoff pending test clean
 
@@ -53,7 +53,9 @@ check-loop: $(ENVIRONMENT)
 # Check the p+ ring around the OTA input pair, alone and inside the integrator
 check-guard-ring: $(ENVIRONMENT)
 	$(HONE) check guard-ring build/gds/dsm_ota.gds --cell dsm_ota
+	$(HONE) check guard-ring build/gds/dsm_ota2.gds --cell dsm_ota2
 	$(HONE) check guard-ring build/gds/dsm_integrator1.gds --cell dsm_integrator1 --pair SUMP SUMN
+	$(HONE) check guard-ring build/gds/dsm_integrator2.gds --cell dsm_integrator2 --pair SUMP SUMN
 
 signoff:
 	signoff run $(SIGNOFF)

@@ -1,10 +1,12 @@
-* dsm_integrator1 settle bench: settling error, output common mode and summing nodes after the largest step
+* Settle bench of both integrators: settling error, output common mode and summing nodes after the largest steps
 
 * Clock of 25.6 MHz with the clock cell's planned timing at ss_hot, gap 1.3 ns and lead 0.8 ns, so
 * P2E stays high for 17.43 ns, the shortest window that the clock cell is allowed to give.
 .param vcm=0.8 vcmi=0.3 vrefp=1.25 vrefn=0.35 full=0.9
 .param period=39.0625n half={period/2} gap=1.3n lead=0.8n edge=0.2n
 .param warm=24 step_share=0.707 hold=0 hold_periods=10
+* Peak of integrator 1's output, differential, from the behavioural loop (build/loop.json)
+.param x1_peak=0.4394
 .param start={warm*period} window={half-gap-lead}
 .param late={half-gap-edge} early={half-gap-lead-edge}
 
@@ -16,6 +18,7 @@ vvrefp vrefp 0 {vrefp}
 vvrefn vrefn 0 {vrefn}
 vbias nbias 0 {vdd}
 ibias nbias ibias 10u
+ibias2 nbias ibias2 10u
 
 * Integrator 2 output at VCM, with the resonator switches running as with ZOPT high
 vx2p x2p 0 {vcm}
@@ -24,6 +27,10 @@ vx2n x2n 0 {vcm}
 * Input at VCM while the common-mode loop settles, then the largest step before the last P1
 vinp inp 0 pwl(0 {vcm} {start-half/2} {vcm} {start-half/2+edge} {vcm+step_share*full/2})
 vinn inn 0 pwl(0 {vcm} {start-half/2} {vcm} {start-half/2+edge} {vcm-step_share*full/2})
+
+* Integrator 2's input, x1, at VCM and then at its peak before the last P1, in the middle of P2 as x1 moves
+vx1p x1p 0 pwl(0 {vcm} {start-half/2} {vcm} {start-half/2+edge} {vcm+x1_peak/2})
+vx1n x1n 0 pwl(0 {vcm} {start-half/2} {vcm} {start-half/2+edge} {vcm-x1_peak/2})
 
 * Periodic phases, 50 % points 0.1 ns after the planned edges
 vp1free p1free 0 pulse(0 {vdd} 0 {edge} {edge} {late} {period})
@@ -40,7 +47,7 @@ bp1e p1e 0 v=v(p1efree)*(1-v(held))
 bp2 p2 0 v=max(v(p2free), {vdd}*v(held))
 bp2e p2e 0 v=max(v(p2efree), {vdd}*v(held))
 
-* D alternates while the loop settles and is low in the last clock, so the DAC adds full scale
+* D alternates while the loops settle and is low in the last clock, so both DACs add full scale
 vdfree dfree 0 pulse(0 {vdd} 0 {edge} {edge} {period-edge} {2*period})
 vlast last 0 pwl(0 1 {start-edge} 1 {start} 0)
 bd d 0 v=v(dfree)*v(last)
@@ -55,9 +62,12 @@ bp1zb p1z_b 0 v={vdd}-v(p1)
 
 xdut inp inn outp outn x2p x2n vrefp vrefn vcm vcmi ibias p1 p1_b p1e p2 p2_b p2e
 + p2d p2d_b p2db p2db_b p1z p1z_b vdda vss dsm_integrator1
+xdut2 x1p x1n out2p out2n vrefp vrefn vcm vcmi ibias2 p1 p1_b p1e p2 p2_b p2e
++ p2d p2d_b p2db p2db_b vdda vss dsm_integrator2
 
-* Start the floating nodes of the integrator and its CMFB near their levels
+* Start the floating nodes of the integrators and their CMFBs near their levels
 .ic v(outp)={vcm} v(outn)={vcm} v(xdut.sump)={vcmi} v(xdut.sumn)={vcmi} v(xdut.cmg)=0.65
+.ic v(out2p)={vcm} v(out2n)={vcm} v(xdut2.sump)={vcmi} v(xdut2.sumn)={vcmi} v(xdut2.cmg)=0.65
 
 * Hand the times to the control script as node voltages, and the stop time to .tran
 .param stop_time={start+half+early+hold*hold_periods*period+1n}
@@ -72,41 +82,73 @@ set noaskquit
 * 0.02 % of the step, as much as the error itself. 1e-6 gave the same figures to four digits.
 option method=gear reltol=1e-5
 
-* Read the output before the step and at the end of the last P2E, where its fall starts
+* Read the outputs before the steps and at the end of the last P2E, where its fall starts
 run
 let before_time = v(time_before)[0]
 let end_time = v(time_end)[0]
-meas tran before_p find v(outp) at=$&before_time
-meas tran before_n find v(outn) at=$&before_time
-meas tran end_p find v(outp) at=$&end_time
-meas tran end_n find v(outn) at=$&end_time
-meas tran summing_p find v(xdut.sump) at=$&end_time
-meas tran summing_n find v(xdut.sumn) at=$&end_time
-let output_before = before_p - before_n
-let output_end = end_p - end_n
-let common_mode_mv = 1000*abs((end_p + end_n)/2 - v(vcm)[0])
-let summing_mv = 1000*abs(summing_p - v(vcmi)[0])
-let summing_n_mv = 1000*abs(summing_n - v(vcmi)[0])
-if summing_n_mv > summing_mv
-  let summing_mv = summing_n_mv
+meas tran before1_p find v(outp) at=$&before_time
+meas tran before1_n find v(outn) at=$&before_time
+meas tran end1_p find v(outp) at=$&end_time
+meas tran end1_n find v(outn) at=$&end_time
+meas tran summing1_p find v(xdut.sump) at=$&end_time
+meas tran summing1_n find v(xdut.sumn) at=$&end_time
+meas tran before2_p find v(out2p) at=$&before_time
+meas tran before2_n find v(out2n) at=$&before_time
+meas tran end2_p find v(out2p) at=$&end_time
+meas tran end2_n find v(out2n) at=$&end_time
+meas tran summing2_p find v(xdut2.sump) at=$&end_time
+meas tran summing2_n find v(xdut2.sumn) at=$&end_time
+let common_mode1_mv = 1000*abs((end1_p + end1_n)/2 - v(vcm)[0])
+let common_mode2_mv = 1000*abs((end2_p + end2_n)/2 - v(vcm)[0])
+let summing1_mv = 1000*abs(summing1_p - v(vcmi)[0])
+let summing1_n_mv = 1000*abs(summing1_n - v(vcmi)[0])
+if summing1_n_mv > summing1_mv
+  let summing1_mv = summing1_n_mv
 end
-echo "common_mode_mv = $&common_mode_mv"
-echo "summing_mv = $&summing_mv"
+let summing2_mv = 1000*abs(summing2_p - v(vcmi)[0])
+let summing2_n_mv = 1000*abs(summing2_n - v(vcmi)[0])
+if summing2_n_mv > summing2_mv
+  let summing2_mv = summing2_n_mv
+end
+echo "common_mode1_mv = $&common_mode1_mv"
+echo "common_mode2_mv = $&common_mode2_mv"
+echo "summing1_mv = $&summing1_mv"
+echo "summing2_mv = $&summing2_mv"
 * Keep the figures in shell variables, since the next run starts a plot of its own
-set output_before = "$&output_before"
-set output_end = "$&output_end"
+let output1 = end1_p - end1_n
+let output2 = end2_p - end2_n
+let before1 = before1_p - before1_n
+let before2 = before2_p - before2_n
+set output1_end = "$&output1"
+set output2_end = "$&output2"
+set output1_before = "$&before1"
+set output2_before = "$&before2"
 
-* Hold P2 longer and take the output at the end of it as the settled value
+* Hold P2 longer and take the outputs at the end of it as the settled values
 alterparam hold=1
 reset
 run
 let settled_time = v(time_settled)[0]
-meas tran settled_p find v(outp) at=$&settled_time
-meas tran settled_n find v(outn) at=$&settled_time
-let output_settled = settled_p - settled_n
-let step_v = output_settled - $output_before
-let error1_pct = 100*abs($output_end - output_settled)/abs(step_v)
-echo "step_v = $&step_v"
+meas tran settled1_p find v(outp) at=$&settled_time
+meas tran settled1_n find v(outn) at=$&settled_time
+meas tran settled2_p find v(out2p) at=$&settled_time
+meas tran settled2_n find v(out2n) at=$&settled_time
+let settled1 = settled1_p - settled1_n
+let settled2 = settled2_p - settled2_n
+let step1_v = settled1 - $output1_before
+let step2_v = settled2 - $output2_before
+let error1_pct = 100*abs($output1_end - settled1)/abs(step1_v)
+let error2_pct = 100*abs($output2_end - settled2)/abs(step2_v)
+echo "step1_v = $&step1_v"
+echo "step2_v = $&step2_v"
 echo "error1_pct = $&error1_pct"
+echo "error2_pct = $&error2_pct"
+
+* Take the worse of the two integrators
+let error_pct = error1_pct
+if error2_pct > error1_pct
+  let error_pct = error2_pct
+end
+echo "error_pct = $&error_pct"
 .endc
 .end

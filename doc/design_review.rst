@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 This table follows the findings of the design review of the architecture, and the cases of the
-second review of the plan, through the project. Findings 13, 14 and 16 bear on the second integrator
-and the comparator and are not in the table yet. For each it gives the failing case, its severity, the fix
+second review of the plan, through the project. Findings 14 and 16 bear on the comparator and are not
+in the table yet. For each it gives the failing case, its severity, the fix
 and the test or run that covers it. Where the part that the finding bears on is not built yet, the table
 names that part and says that no test covers the finding yet. The figures in the failing cases are the
 reviewers' own, from the runs that the design review describes.
@@ -44,9 +44,9 @@ Findings of the design review
      - serious
      - VCM is both the input and the reference common mode.
      - tests/test_settle_bench.py::test_summing_nodes_sit_at_vcmi_at_the_end_of_p2 reads the summing
-       nodes of dsm_integrator1 at the end of P2E after the largest step at tt, ss_hot and ff_cold and
-       fails unless they sit at VCMI within the headroom that the OTA's tail and input pair leave in
-       their operating point. dsm_integrator2 is not built yet.
+       nodes of both integrators at the end of P2E after the largest step at tt, ss_hot and ff_cold and
+       fails unless each pair sits at VCMI within the headroom that its own OTA's tail and input pair
+       leave in their operating point.
    * - 4
      - The settling budget left out the charge kick and slewing, so a 60 uA tail misses the window.
      - serious
@@ -55,14 +55,15 @@ Findings of the design review
        with about 250 fF more than the OTA bench's 0.6 pF, so the tail is now 200 uA (0.078 % at ss_hot
        in the sign-off run of commit 428a548). hone size records the slew rate and the linear settling
        time against the 18 ns window.
-     - hone size runs benches/settle.sp, the largest step with its charge kick and slewing, on the
-       schematic of dsm_integrator1 at ss_hot, tt, ff_cold and ss, -40 C, 1.62 V and writes each error
-       beside the 0.05 % budget into the sizes file. signoff judges the own row integrator1_settling on
-       the extracted cell at the three corners. tests/test_settle_bench.py checks the bench against
-       exp(-T/tau) on a single-pole stand-in, and tests/test_settle_review_case.py against the review's
-       run. tests/test_sizing.py::test_settling_against_hand_figures compares the OTA's slewing and
-       linear settling estimate with a hand calculation. The specification's settling row waits for
-       dsm_integrator2.
+     - hone size runs benches/settle.sp, the largest step of each integrator's own input with its
+       charge kick and slewing, on the schematics of both integrators at ss_hot, tt, ff_cold and ss,
+       -40 C, 1.62 V and writes each error beside the 0.05 % budget into the sizes file. signoff judges
+       the specification's rows settling (three corners) and settling_mismatch (20 samples at tt) and the
+       own row integrator1_settling on the extracted cells. tests/test_settle_bench.py checks the bench
+       against exp(-T/tau) on single-pole stand-ins of both integrators, with either one the slower, and
+       tests/test_settle_review_case.py against the review's run.
+       tests/test_sizing.py::test_settling_against_hand_figures compares the OTA's slewing and linear
+       settling estimate with a hand calculation.
    * - 5
      - The optimiser would leave settling exactly at the limit before layout.
      - serious
@@ -101,6 +102,9 @@ Findings of the design review
      - serious (flow)
      - The locked list allows modulator:faults:NAME beside hone:fault:NAME.
      - signoff's lock check in every run of make test compares signoff/pending with the locked list.
+       The halved_tail fault, tests/faults/halved_tail.patch, rebuilds through ``make build`` and must
+       fail the settling row in signoff's faults check. The row passes without it, so neither
+       hone:fault:halved_tail nor modulator:faults:halved_tail stands on the pending list.
    * - 11
      - The first coefficients broke the swing row: the second integrator peaks at 80 % of the swing at
        ss_hot.
@@ -110,7 +114,9 @@ Findings of the design review
        ratios in whole units (doc/loop.md, section "Range scaling").
        tests/test_loop_scaling.py::test_scaled_peaks_sit_on_their_targets and
        ::test_loop_meets_the_swing_targets check the peaks, and ::test_peaks_against_pydsm compares
-       them with pydsm. The integrator_swing row on the transistor-level modulator is not built yet.
+       them with pydsm. Each OTA's swing row, ota_swing and ota2_swing, holds the 0.75 V that the
+       scaling assumes at the three corners after extraction. The integrator_swing row on the
+       transistor-level modulator is not built yet.
    * - 12
      - The zero-gain stretch row cannot resolve its figure from one frame each.
      - minor
@@ -118,6 +124,16 @@ Findings of the design review
      - The loop study, ``.venv/bin/python -m hone.loop.study zeros``, gives the behavioural reference
        of the row from eight averaged frames against single frames (doc/loop.md, section "Zero
        gain"). The zeros bench comes with the assembled modulator.
+   * - 13
+     - The swing bench judged integrator 2 against the swing of OTA 1, so a smaller second OTA passed at
+       63 % while it stood at 77 % of its own swing.
+     - serious
+     - Integrator 2 uses its own cell dsm_ota2, and the swing bench divides each integrator's peak by
+       the swing of its own OTA.
+     - dsm_ota2 is a cell of its own with its own sizes, bench (benches/ota2.sp) and rows, ota2_swing
+       among them, which signoff judges at the three corners after extraction; dsm_integrator2 places
+       it. The swing bench of the assembled modulator is not written yet, and its rule stands in the
+       reason of modulator:spec:integrator_swing on the pending list.
    * - 15
      - The common-mode loop of the integrator can ring: an ideal continuous CMFB of gain 4 rang
        between 0.71 V and 0.82 V, where gains of 1 and 0.5 settled to 0.011 %.
@@ -127,8 +143,8 @@ Findings of the design review
      - signoff judges integrator1_common_mode, the output common mode off VCM at the end of P2E after
        the largest step, on the extracted dsm_integrator1 at the three corners. tests/test_settle_review_case.py
        runs the review's capacitive integrator with an ideal CMFB in the settle bench: gain 4 reads
-       99 mV against 6 mV at gains 1 and 0.5. The planted CMFB with CC at 30 units in
-       tests/test_cmfb_planted.py is a listed miss, because the layout cannot place that array yet.
+       99 mV against 6 mV at gains 1 and 0.5. tests/test_cmfb_planted.py plants CC at 30 units, for
+       which the layout widens the band, and the settle bench reads 5.7 % of settling error at ss_hot.
    * - 17
      - The extracted netlists would not fit the benches into CI: Magic's netlist of dsm_ota holds each
        of its 217 fingers as a device, its DC sweep fell back on gmin stepping at every point, and
@@ -182,7 +198,9 @@ Cases of the second review
      - The second integrator's OTA is its own cell with its own sizes. The swing bench sweeps both OTAs
        at each corner, divides each integrator's peak by the linear swing of its own OTA and reports the
        larger ratio.
-     - Not built yet. The rule stands in the reason of modulator:spec:integrator_swing on the pending list.
+     - dsm_ota2 is built as a cell of its own with its own sizes and rows (finding 13). The swing bench
+       is not written yet, and the rule stands in the reason of modulator:spec:integrator_swing on the
+       pending list.
    * - 2
      - The comparator mismatch bench applies 1 mV around zero, so an ordinary offset of a few mV stops the
        measured decision and voids the sample.

@@ -7,6 +7,8 @@ from pathlib import Path
 
 # Kit transistors that Magic extracts finger by finger
 TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 AREAS = ("ad", "pd", "as", "ps")
 SIZES = ("w", "l")
 
@@ -40,10 +42,12 @@ class Group:
 
 
 def _number(text, where):
-    try:
-        return float(text)
-    except ValueError:
-        raise MergeError(f"{where}: {text!r} is not a number") from None
+    """A SPICE number with an optional scale suffix, as Magic writes 1.0592k for a long perimeter."""
+    found = NUMBER.match(text)
+    if not found:
+        raise MergeError(f"{where}: {text!r} is not a number")
+    value = float(found[1])
+    return value * SCALES[found[2].lower()] if found[2] else value
 
 
 def _finger(line, where):

@@ -4,8 +4,6 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-import pytest
-
 from hone import benches, spec
 from project_copy import build, copy, require_tools
 
@@ -30,20 +28,17 @@ def planted(folder):
     assert patched.returncode == 0, f"{PATCH} does not apply:\n{patched.stdout}{patched.stderr}"
     print(f"patched a copy in {folder}, running make build")
     merged = build(folder, "dsm_integrator1")
+    second = folder / "build" / "merged" / "dsm_integrator2.spice"
     design = spec.load_design(ROOT / "designs" / "modulator.toml")
     limits = spec.load_limits(ROOT / "signoff" / "modulator.limits.toml")
     corner = {corner.name: corner for corner in spec.corners(design, limits)}[CORNER]
-    found = benches.run("settle", corner, [merged], folder / "settle")
+    found = benches.run("settle", corner, [merged, second], folder / "settle")
     print(f"planted CMFB at {CORNER}: error {found['error1_pct']:.4f} %, "
-          f"common mode {found['common_mode_mv']:.2f} mV")
+          f"common mode {found['common_mode1_mv']:.2f} mV")
     return found
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
-    "listed miss: hone layout places the CMFB array in a fixed band beside the switch blocks, and with CC "
-    "at 30 units it stops with 'the CMFB array overlaps the P switches by 30.845 um', so the copy never "
-    "reaches the settle bench"))
 def test_integrator_rows_catch_the_planted_cmfb(tmp_path):
     settling, common_mode = rows()
     found = planted(tmp_path)
-    assert found["error1_pct"] > settling or found["common_mode_mv"] > common_mode
+    assert found["error1_pct"] > settling or found["common_mode1_mv"] > common_mode

@@ -1,4 +1,4 @@
-"""Tests of the layout writer of dsm_integrator1."""
+"""Tests of the layout writer of the integrators dsm_integrator1 and dsm_integrator2."""
 
 import copy
 import re
@@ -7,47 +7,52 @@ from pathlib import Path
 import pytest
 
 from hone import layout
-from hone.layout import integrator, mim
+from hone.layout import integrator, mim, ota
 from hone.netlist import PORTS, load_sizes, render
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs" / "modulator" / "sizes.toml"
-CELL = integrator.CELL
+CELLS = tuple(integrator.DESIGNS)
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def cell(request):
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def tcl():
-    text, _ = layout.script(CELL, load_sizes(SIZES), SIZES.name)
+def tcl(cell):
+    text, _ = layout.script(cell, load_sizes(SIZES), SIZES.name)
     return text
 
 
-def test_every_port_is_labelled_on_metal_in_order(tcl):
-    ports = PORTS[CELL]
+def test_every_port_is_labelled_on_metal_in_order(cell, tcl):
+    ports = PORTS[cell]
     for index, port in enumerate(ports, start=1):
         match = re.search(rf"^box .*; label {port} c (metal\d)\nport make (\d+)$", tcl, flags=re.MULTILINE)
-        print(f"{port}: {match.group(1) if match else 'no label'}, "
+        print(f"{cell} {port}: {match.group(1) if match else 'no label'}, "
               f"index {match.group(2) if match else '-'}, expected {index}")
         assert match, port
         assert int(match.group(2)) == index
     made = re.findall(r"^port make (\d+)$", tcl, flags=re.MULTILINE)
-    print(f"{len(made)} ports made, {len(ports)} in the schematic")
+    print(f"{cell}: {len(made)} ports made, {len(ports)} in the schematic")
     assert made == [str(number) for number in range(1, len(ports) + 1)]
 
 
-def test_summing_nodes_carry_plain_labels(tcl):
+def test_summing_nodes_carry_plain_labels(cell, tcl):
     for net in ("SUMP", "SUMN"):
         labels = re.findall(rf"^box .*; label {net} c (metal\d)\n(.*)$", tcl, flags=re.MULTILINE)
-        print(f"{net}: {labels}")
+        print(f"{cell} {net}: {labels}")
         assert len(labels) == 1
         layer, following = labels[0]
         assert layer == "metal2"
         assert not following.startswith("port make")
 
 
-def schematic_devices(sizes):
+def schematic_devices(cell, sizes):
     """Return {name: (kind, fingers)} of the transistors in the rendered schematic."""
     devices = {}
-    for line in render(CELL, sizes).splitlines():
+    for line in render(cell, sizes).splitlines():
         match = re.match(r"^X(M\S+) (?:\S+ ){4}sky130_fd_pr__(\w+)_01v8 ", line)
         if match:
             fingers = re.search(r" m=(\d+)", line)
@@ -55,21 +60,22 @@ def schematic_devices(sizes):
     return devices
 
 
-def test_one_generator_call_per_switch_finger_on_both_sides(tcl):
+def test_one_generator_call_per_switch_finger_on_both_sides(cell, tcl):
     sizes = load_sizes(SIZES)
     calls = re.findall(r"^magic::gencell sky130::sky130_fd_pr__(\w+)_01v8 (\S+) (.*)$", tcl,
                        flags=re.MULTILINE)
     drawn = {name: kind for kind, name, _ in calls}
-    print(f"{len(calls)} generator calls")
+    print(f"{cell}: {len(calls)} generator calls")
     assert len(drawn) == len(calls)
     expected = {}
-    for name, (kind, fingers) in schematic_devices(sizes).items():
+    for name, (kind, fingers) in schematic_devices(cell, sizes).items():
         names = [name] if fingers == 1 else [f"{name}_{number}" for number in range(fingers)]
         for call in names:
             expected[call] = kind
-    switch_count = len(schematic_devices(sizes))
-    print(f"schematic: {switch_count} switches, {len(expected)} fingers")
-    assert switch_count == 2 * 18
+    switch_count = len(schematic_devices(cell, sizes))
+    devices = integrator.device_sizes(sizes, cell)
+    print(f"schematic: {switch_count} switches, {len(expected)} fingers, {len(devices)} devices a side")
+    assert switch_count == 2 * len(devices)
     assert len(expected) > switch_count
     for name, kind in sorted(expected.items()):
         print(f"  {name}: drawn as {drawn.get(name, 'nothing')}, schematic {kind}")
@@ -80,8 +86,8 @@ def test_one_generator_call_per_switch_finger_on_both_sides(tcl):
         assert parameters.startswith("w ") and " l 0.15 nf 1 " in parameters, name
 
 
-def test_sides_mirror_each_other():
-    builder = integrator.IntegratorLayout(load_sizes(SIZES))
+def test_sides_mirror_each_other(cell):
+    builder = integrator.IntegratorLayout(load_sizes(SIZES), cell)
     builder.draw()
     blocks = builder.blocks
     for p_unit, n_unit in zip(blocks["P"].units, blocks["N"].units):
@@ -90,41 +96,78 @@ def test_sides_mirror_each_other():
             if p_device is None:
                 assert n_device is None
                 continue
-            print(f"{p_device.name} at ({p_device.x}, {p_device.y}), "
+            print(f"{cell}: {p_device.name} at ({p_device.x}, {p_device.y}), "
                   f"{n_device.name} at ({n_device.x}, {n_device.y})")
             assert (n_device.x, n_device.y) == (-p_device.x, p_device.y)
             assert n_device.finger_width == p_device.finger_width
 
 
-def test_the_three_arrays_and_the_ota_are_placed(tcl):
+def test_the_arrays_and_the_ota_are_placed(cell, tcl):
+    design = integrator.DESIGNS[cell]
     placed = re.findall(r"^getcell (\S+)(?: (\d+))? child 0 0 parent (\S+) (\S+)\nidentify (\S+)$", tcl,
                         flags=re.MULTILINE)
-    for cell, turn, x, y, name in placed:
-        print(f"{name}: {cell} turned {turn or 0} at {x} {y}")
-    cells = sorted(cell for cell, *_ in placed)
-    assert cells == sorted(["dsm_ota", integrator.MAIN, integrator.CMFB, integrator.RESONATOR])
+    for name, turn, x, y, instance in placed:
+        print(f"{cell} {instance}: {name} turned {turn or 0} at {x} {y}")
+    cells = sorted(name for name, *_ in placed)
+    expected = [design.ota, design.main, design.cmfb] + ([design.resonator_cell] if design.resonator else [])
+    assert cells == sorted(expected)
     # No shape of the OTA is copied into the top cell
     assert "sky130::sky130_fd_pr__pfet_01v8 MP1" not in tcl
 
 
-def test_array_plans_are_common_centroid():
+def test_bottom_plates_climb_onto_their_buses(cell, tcl):
+    design = integrator.DESIGNS[cell]
+    for side in ("P", "N"):
+        for key in design.climbing:
+            net = integrator.side_nets(side)[key]
+            found = f"# Collect {net} under the main array and climb onto its bus" in tcl
+            print(f"{cell}: {net} collected and climbing: {found}")
+            assert found, net
+
+
+def test_array_plans_are_common_centroid(cell):
     sizes = load_sizes(SIZES)
-    units = {name: table["units"] for name, table in sizes[CELL]["capacitors"].items() if "units" in table}
-    for cell, counts, nets, unit, order in integrator.array_requests(sizes):
+    units = {name: table["units"] for name, table in sizes[cell]["capacitors"].items() if "units" in table}
+    requests = integrator.array_requests(sizes, cell)
+    for name, counts, nets, unit, order in requests:
         plan = mim.plan(counts)
         found = mim.problems(plan)
-        print(f"{cell}: {plan.rows} x {plan.columns}, unit {unit} um, lanes {order}, problems {found}")
+        print(f"{name}: {plan.rows} x {plan.columns}, unit {unit} um, lanes {order}, problems {found}")
         print(plan.text())
         assert found == []
-        for name, count in counts.items():
-            base = name[:-1]
-            expected = units.get(base, 1)
-            assert count == expected, name
-            assert len(plan.cells(name)) == count, name
+        ring = [plan.grid[row][column] for row in range(plan.rows) for column in range(plan.columns)
+                if row in (0, plan.rows - 1) or column in (0, plan.columns - 1)]
+        print(f"{name}: {len(ring)} cells on the outer ring, all dummies: {set(ring) == {None}}")
+        assert set(ring) == {None}
+        for capacitor, count in counts.items():
+            base = capacitor[:-1]
+            assert count == units.get(base, 1), capacitor
+            assert len(plan.cells(capacitor)) == count, capacitor
+            centroid = plan.centroid(capacitor)
+            print(f"  {capacitor}: {count} units, centroid {centroid}, array centre {plan.centre}")
         assert set(nets) == set(counts)
-    resonator = integrator.array_requests(sizes)[2]
-    print(f"resonator unit {resonator[3]} um, CG {sizes[CELL]['capacitors']['CG']}")
-    assert resonator[3] == sizes[CELL]["capacitors"]["CG"]["w"]
+    design = integrator.DESIGNS[cell]
+    assert [request[0] for request in requests] == [design.main, design.cmfb] + (
+        [design.resonator_cell] if design.resonator else [])
+    if design.resonator:
+        resonator = requests[2]
+        table = sizes[cell]["capacitors"][design.resonator]
+        print(f"resonator unit {resonator[3]} um, {design.resonator} {table}")
+        assert resonator[3] == table["w"]
+
+
+def test_second_main_array_joins_the_schematic_plates():
+    sizes = load_sizes(SIZES)
+    _, counts, nets, _, order = integrator.array_requests(sizes, "dsm_integrator2")[0]
+    print(f"dsm_integrator2 main array: {nets}, lanes {order}")
+    assert nets == {"CS2P": ("TOPP", "BOTTOMP"), "CS2N": ("TOPN", "BOTTOMN"), "CBP": ("TOPP", "DACP"),
+                    "CBN": ("TOPN", "DACN"), "CI2P": ("SUMN", "OUTP"), "CI2N": ("SUMP", "OUTN")}
+    schematic = render("dsm_integrator2", sizes)
+    for capacitor, (top, bottom) in nets.items():
+        rows = re.findall(rf"^XC{capacitor}_\d+ {top} {bottom} ", schematic, flags=re.MULTILINE)
+        print(f"  {capacitor}: {len(rows)} units from {top} to {bottom} in the schematic, "
+              f"{counts[capacitor]} drawn")
+        assert len(rows) == counts[capacitor]
 
 
 def test_stacks_keep_off_the_lane_channels():
@@ -142,37 +185,69 @@ def test_stacks_keep_off_the_lane_channels():
         assert result is expected
 
 
-def test_missing_switch_is_named():
+@pytest.mark.parametrize("cell, device", [("dsm_integrator1", "MCREPP"), ("dsm_integrator2", "MDVP"),
+                                          ("dsm_integrator2", "MBVN")])
+def test_missing_switch_is_named(cell, device):
     sizes = copy.deepcopy(load_sizes(SIZES))
-    del sizes[CELL]["devices"]["MCREPP"]
-    with pytest.raises(layout.LayoutError, match="no device MCREPP") as error:
-        layout.script(CELL, sizes, "edited")
+    del sizes[cell]["devices"][device]
+    with pytest.raises(layout.LayoutError, match=f"sizes of {cell}: no device {device}") as error:
+        layout.script(cell, sizes, "edited")
+    print(error.value)
+
+
+def test_long_switch_fails():
+    sizes = copy.deepcopy(load_sizes(SIZES))
+    devices = sizes["dsm_integrator2"]["devices"]
+    devices["MREFN"] = dict(devices["MREFN"], l=0.18)
+    with pytest.raises(layout.LayoutError, match="MREFN has l = 0.18 um; the switch rows are drawn") as error:
+        layout.script("dsm_integrator2", sizes, "edited")
+    print(error.value)
+
+
+def test_missing_capacitor_is_named():
+    sizes = copy.deepcopy(load_sizes(SIZES))
+    del sizes["dsm_integrator2"]["capacitors"]["CB"]
+    message = "the capacitors need units of CS2, CB, CI2, CC and CR"
+    with pytest.raises(layout.LayoutError, match=message) as error:
+        layout.script("dsm_integrator2", sizes, "edited")
     print(error.value)
 
 
 def test_unequal_resonator_sides_fail():
     sizes = copy.deepcopy(load_sizes(SIZES))
-    sizes[CELL]["capacitors"]["CG"]["l"] = 3.2
+    sizes["dsm_integrator1"]["capacitors"]["CG"]["l"] = 3.2
     with pytest.raises(layout.LayoutError, match="square unit") as error:
-        layout.script(CELL, sizes, "edited")
+        layout.script("dsm_integrator1", sizes, "edited")
     print(error.value)
 
 
-def test_arrays_need_the_ota_drawn_first(tmp_path):
-    with pytest.raises(layout.LayoutError, match="draw dsm_ota") as error:
-        layout.write(SIZES, tmp_path, cells=(CELL,))
+@pytest.mark.parametrize("cell", CELLS)
+def test_arrays_need_the_ota_drawn_first(cell, tmp_path):
+    ota_cell = integrator.DESIGNS[cell].ota
+    with pytest.raises(layout.LayoutError, match=f"draw {ota_cell} into") as error:
+        layout.write(SIZES, tmp_path, cells=(cell,))
     print(error.value)
-    assert not (tmp_path / "gds" / f"{CELL}.gds").exists()
+    assert not (tmp_path / "gds" / f"{cell}.gds").exists()
 
 
-def test_magic_writes_the_gds(tmp_path):
-    written = layout.write(SIZES, tmp_path)
-    gds = tmp_path / "gds" / f"{CELL}.gds"
-    print(f"written: {[path.name for path in written]}, {gds.name} has {gds.stat().st_size} bytes")
-    assert written[-1] == gds
-    assert gds.stat().st_size > 100000
-    for cell in (integrator.MAIN, integrator.CMFB, integrator.RESONATOR, "dsm_ota"):
-        assert (tmp_path / "layout" / f"{cell}.mag").is_file(), cell
+def test_magic_writes_the_gds_and_leaves_the_placed_cells_alone(tmp_path):
+    layout.write(SIZES, tmp_path, cells=ota.CELLS)
+    drawn = {path.name: path.read_text() for path in (tmp_path / "layout").glob("*.mag")}
+    print(f"the OTAs left {len(drawn)} .mag files")
+    written = layout.write(SIZES, tmp_path, cells=CELLS)
+    for cell in CELLS:
+        design = integrator.DESIGNS[cell]
+        gds = tmp_path / "gds" / f"{cell}.gds"
+        print(f"{cell}: {gds.name} has {gds.stat().st_size} bytes")
+        assert gds in written
+        assert gds.stat().st_size > 100000
+        for name in (design.main, design.cmfb, design.resonator_cell):
+            if name:
+                assert (tmp_path / "layout" / f"{name}.mag").is_file(), name
+    folder = tmp_path / "layout"
+    rewritten = sorted(name for name, text in drawn.items() if (folder / name).read_text() != text)
+    print(f"files of the OTAs that the integrators rewrote: {rewritten}")
+    assert rewritten == []
 
 
 @pytest.mark.parametrize("order", ["A first", "B first"])

@@ -70,6 +70,20 @@ def test_continuation_line_is_joined():
     assert _parameters(devices[0])["m"] == "2"
 
 
+def test_scaled_perimeters_merge_as_numbers():
+    devices = _devices(_merged("scaled_perimeter.spice"))
+    parameters = _parameters(devices[0])
+    assert len(devices) == 1
+    assert float(parameters["pd"]) == pytest.approx((1059.2 + 941.8) / 2)
+    assert float(parameters["ps"]) == pytest.approx((800 + 600) / 2)
+
+
+@pytest.mark.parametrize("text, value", [("1.0592k", 1059.2), ("2.5MEG", 2.5e6), ("3u", 3e-6), ("-4e-1", -0.4)])
+def test_spice_number_with_a_scale(text, value):
+    print(text, merge._number(text, "case"))
+    assert merge._number(text, "case") == pytest.approx(value)
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled_device.spice", "'2u0' is not a number"),
     ("short_device.spice", "can't read the transistor line"),

@@ -41,12 +41,23 @@ def test_good_sizes_into_new_nested_folder(tmp_path, capsys):
 
 @pytest.mark.parametrize("cell", netlist.CELLS)
 def test_netlist_ends_like_its_template(cell, tmp_path):
-    template = (netlist.TEMPLATES / f"{cell}.spice.j2").read_text()
+    template = (netlist.TEMPLATES / f"{netlist.TEMPLATE[cell]}.spice.j2").read_text()
     text = netlist.write(SIZES, tmp_path, cells=(cell,))[0].read_text()
     print(repr(text[-20:]))
     assert template.endswith("\n")
     assert text.endswith("\n") and not text.endswith("\n\n")
-    assert text.splitlines()[-1] == template.splitlines()[-1]
+    assert text.splitlines()[-1] == template.splitlines()[-1].replace("{{ cell }}", cell) == f".ends {cell}"
+
+
+def test_second_ota_is_the_first_with_its_own_name_and_sizes():
+    sizes = netlist.load_sizes(SIZES)
+    first, second = (netlist.render(cell, sizes) for cell in ("dsm_ota", "dsm_ota2"))
+    header = next(line for line in second.splitlines() if line.startswith(".subckt"))
+    print(header)
+    assert header == ".subckt dsm_ota2 INP INN OUTP OUTN CMFB REPLICA IBIAS VDDA VSS"
+    assert [line.split()[:5] for line in first.splitlines() if line.startswith("X")] == \
+        [line.split()[:5] for line in second.splitlines() if line.startswith("X")]
+    assert first != second
 
 
 def test_fingers_as_one_finger_width_with_m_and_mult():

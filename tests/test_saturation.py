@@ -75,9 +75,9 @@ def test_no_device_fails():
 
 
 @pytest.fixture(scope="module")
-def built_netlist(tmp_path_factory):
+def built_netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
-    return netlist.write(SIZES, folder)[0]
+    return {path.stem: path for path in netlist.write(SIZES, folder, cells=("dsm_ota", "dsm_ota2"))}
 
 
 def _corners():
@@ -85,11 +85,12 @@ def _corners():
     return {corner.name: corner for corner in spec.corners(design, limits)}
 
 
+@pytest.mark.parametrize("bench, cell", [("ota", "dsm_ota"), ("ota2", "dsm_ota2")])
 @pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold", "ss_cold"])
-def test_signal_path_saturated(name, built_netlist, tmp_path):
-    found = saturation.run(_corners()[name], built_netlist, tmp_path)
+def test_signal_path_saturated(name, bench, cell, built_netlists, tmp_path):
+    found = saturation.run(_corners()[name], built_netlists[cell], tmp_path, bench)
     for item in found:
-        print(f"{name}: {item.device} |Vds| {abs(item.vds):.3f} V, vdsat {abs(item.vdsat):.3f} V, "
+        print(f"{cell} at {name}: {item.device} |Vds| {abs(item.vds):.3f} V, vdsat {abs(item.vdsat):.3f} V, "
               f"margin {item.margin * 1e3:.0f} mV")
     failing = saturation.judge(found)
     assert not failing, ", ".join(f"{item.device} {item.margin * 1e3:.0f} mV" for item in failing)

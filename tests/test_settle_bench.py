@@ -1,6 +1,8 @@
 """Tests of the settle bench and the settling prediction of hone size."""
 
+import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -26,38 +28,74 @@ def corners():
     return {corner.name: corner for corner in spec.corners(design, limits)}
 
 
-def stand_in(tmp_path, tau):
+STAND_INS = [CASES / "single_pole.spice", CASES / "single_pole2.spice"]
+# Integrator 1's peak that the bench steps integrator 2's input to
+X1_PEAK = re.compile(r"^\.param x1_peak=([\d.]+)$", re.M)
+
+
+def stand_ins(tmp_path, tau1, tau2, gain2=0.5):
     path = tmp_path / "tau.spice"
-    path.write_text(f".param standin_tau={tau:g}\n")
-    return path
+    path.write_text(f".param standin_tau={tau1:g} standin_tau2={tau2:g} standin_gain2={gain2:g}\n")
+    return [*STAND_INS, path]
 
 
-@pytest.mark.parametrize("tau", [2.5e-9, 3.0e-9])
-def test_single_pole_stand_in_gives_the_hand_error(tau, corners, tmp_path):
-    figures = benches.run("settle", corners["tt"], [CASES / "single_pole.spice", stand_in(tmp_path, tau)],
-                          tmp_path / "run")
-    # Count the conduction from the 50 % point of the P2E rise to the start of its fall
+def by_hand(tau):
+    """The error of a single pole, counted from the 50 % point of the P2E rise to the start of its fall."""
     window = PERIOD / 2 - GAP - LEAD - EDGE - EDGE / 2
-    by_hand = 100 * math.exp(-window / tau)
-    step = 0.5 * 0.707 * FULL_SCALE
-    print(f"tau {tau * 1e9:.1f} ns: error {figures['error1_pct']:.5f} %, by hand {by_hand:.5f} %, "
-          f"step {figures['step_v']:.5f} V against {step:.5f} V")
-    assert figures["error1_pct"] == pytest.approx(by_hand, rel=0.02)
-    assert figures["step_v"] == pytest.approx(step, rel=1e-3)
-    assert figures["common_mode_mv"] < 1e-6
+    return 100 * math.exp(-window / tau)
 
 
-def test_output_that_never_steps_fails(corners, tmp_path):
+def bench_x1_peak():
+    return float(X1_PEAK.search((ROOT / "benches" / "settle.sp").read_text())[1])
+
+
+@pytest.mark.parametrize("tau1, tau2", [(3.0e-9, 2.5e-9), (2.5e-9, 3.0e-9)],
+                         ids=["integrator_1_worse", "integrator_2_worse"])
+def test_single_pole_stand_ins_give_the_hand_errors_and_the_worse(tau1, tau2, corners, tmp_path):
+    figures = benches.run("settle", corners["tt"], stand_ins(tmp_path, tau1, tau2), tmp_path / "run")
+    steps = {"1": 0.5 * 0.707 * FULL_SCALE, "2": 0.5 * bench_x1_peak()}
+    for number, tau in (("1", tau1), ("2", tau2)):
+        print(f"integrator {number}, tau {tau * 1e9:.1f} ns: error {figures[f'error{number}_pct']:.5f} %, "
+              f"by hand {by_hand(tau):.5f} %, step {figures[f'step{number}_v']:.5f} V against "
+              f"{steps[number]:.5f} V")
+        assert figures[f"error{number}_pct"] == pytest.approx(by_hand(tau), rel=0.02)
+        assert figures[f"step{number}_v"] == pytest.approx(steps[number], rel=1e-3)
+        assert figures[f"common_mode{number}_mv"] < 1e-6
+    worse = max(figures["error1_pct"], figures["error2_pct"])
+    print(f"error_pct {figures['error_pct']:.5f} %, the worse of both {worse:.5f} %")
+    assert figures["error_pct"] == worse
+    assert figures["error_pct"] == pytest.approx(by_hand(max(tau1, tau2)), rel=0.02)
+
+
+def test_bench_steps_integrator_2_to_the_loops_peak():
+    loop = json.loads((ROOT / "build" / "loop.json").read_text())
+    peak = loop["swing"]["integrator1"]["peak_v"]
+    print(f"bench x1_peak {bench_x1_peak()} V, loop peak of integrator 1 {peak:.5f} V")
+    assert bench_x1_peak() == pytest.approx(peak, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["no_step.spice", "no_step2.spice"])
+def test_output_that_never_steps_fails(case, corners, tmp_path):
     with pytest.raises(ngspice.SimulationError, match="divide") as caught:
-        benches.run("settle", corners["tt"], [CASES / "single_pole.spice", CASES / "no_step.spice"],
-                    tmp_path / "run")
+        benches.run("settle", corners["tt"], [*STAND_INS, CASES / case], tmp_path / "run")
     print(caught.value)
 
 
+def test_bench_without_integrator_2_fails(corners, tmp_path):
+    with pytest.raises(ngspice.SimulationError) as caught:
+        benches.run("settle", corners["tt"], STAND_INS[:1], tmp_path / "run")
+    print(caught.value)
+
+
+GOOD = {name: 0.01 for name in settling.FIGURES}
+
+
 @pytest.mark.parametrize("values, message", [
-    ({"common_mode_mv": 1.0, "summing_mv": 1.0, "step_v": 0.2}, "printed no error1_pct"),
-    ({"error1_pct": float("nan"), "common_mode_mv": 1.0, "summing_mv": 1.0, "step_v": 0.2}, "= nan"),
-    ({"error1_pct": 0.01, "common_mode_mv": float("inf"), "summing_mv": 1.0, "step_v": 0.2}, "= inf"),
+    ({name: value for name, value in GOOD.items() if name != "error1_pct"}, "printed no error1_pct"),
+    ({name: value for name, value in GOOD.items() if name != "error2_pct"}, "printed no error2_pct"),
+    ({name: value for name, value in GOOD.items() if name != "error_pct"}, "printed no error_pct"),
+    (dict(GOOD, error2_pct=float("nan")), "error2_pct = nan"),
+    (dict(GOOD, common_mode1_mv=float("inf")), "= inf"),
     ({}, "printed no"),
 ])
 def test_missing_or_garbled_figure_fails(values, message):
@@ -72,24 +110,28 @@ def test_bench_without_its_cell_fails(corners, tmp_path):
     print(caught.value)
 
 
-def input_headroom(corner, folder):
-    """How far the OTA's input common mode may move before its tail or input pair leaves saturation."""
-    deck = benches.operating_point_deck("ota", corner, [folder / "dsm_ota.spice"], {
+def input_headroom(corner, folder, bench):
+    """How far an OTA's input common mode may move before its tail or input pair leaves saturation."""
+    cell = {"ota": "dsm_ota", "ota2": "dsm_ota2"}[bench]
+    deck = benches.operating_point_deck(bench, corner, [folder / f"{cell}.spice"], {
         "tail_vds": ("MPT", "pfet", "vds"), "tail_vdsat": ("MPT", "pfet", "vdsat"),
         "input_vds": ("MP1", "pfet", "vds"), "input_vdsat": ("MP1", "pfet", "vdsat")})
-    found = ngspice.run(deck, folder / f"headroom_{corner.name}", name="headroom")
+    found = ngspice.run(deck, folder / f"headroom_{bench}_{corner.name}", name="headroom")
     return min(abs(found["tail_vds"]) - abs(found["tail_vdsat"]),
                abs(found["input_vds"]) - abs(found["input_vdsat"]))
 
 
 def test_summing_nodes_sit_at_vcmi_at_the_end_of_p2(corners, tmp_path):
-    """Finding 3: the charge balance on CS1 holds the summing nodes at VCMI."""
+    """Finding 3: the charge balance on CS1 and CS2 holds the summing nodes at VCMI."""
     sizes = load_sizes(SIZES)
-    (tmp_path / "dsm_ota.spice").write_text(netlist.render("dsm_ota", sizes))
+    for cell in ("dsm_ota", "dsm_ota2"):
+        (tmp_path / f"{cell}.spice").write_text(netlist.render(cell, sizes))
     names = ("tt", "ss_hot", "ff_cold")
     results = settling.predict(SIZES.read_text(), corners, tmp_path, names)
     for name in names:
-        margin = input_headroom(corners[name], tmp_path)
-        offset = results[name]["summing_mv"] / 1000
-        print(f"{name}: summing nodes {offset * 1000:.1f} mV off VCMI, input headroom {margin * 1000:.0f} mV")
-        assert offset < margin
+        for number, bench in (("1", "ota"), ("2", "ota2")):
+            margin = input_headroom(corners[name], tmp_path, bench)
+            offset = results[name][f"summing{number}_mv"] / 1000
+            print(f"{name}: summing nodes of integrator {number} {offset * 1000:.1f} mV off VCMI, input "
+                  f"headroom of its OTA {margin * 1000:.0f} mV")
+            assert offset < margin

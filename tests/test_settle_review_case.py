@@ -10,6 +10,8 @@ from hone.sizing import ota as ota_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = Path(__file__).parent / "cases" / "settle" / "review_case.spice"
+# The bench also holds integrator 2, which this case stands in for with an ideal single pole
+SECOND = Path(__file__).parent / "cases" / "settle" / "single_pole2.spice"
 DEVICES = ROOT / "build" / "devices"
 # Tail of the OTA that the review ran, which the design has since raised
 REVIEW_TAIL_A = 150e-6
@@ -21,7 +23,7 @@ REVIEW_ERROR_PCT = 0.011
 REVIEW_RINGING_PCT = (0.17, 0.6)
 REVIEW_HALVED_TAIL_PCT = 0.51
 FACTOR = 2
-FIGURES = ("error1_pct", "common_mode_mv", "summing_mv", "step_v")
+FIGURES = ("error1_pct", "common_mode1_mv", "summing1_mv", "step1_v")
 
 
 def corners():
@@ -51,7 +53,7 @@ def settle(folder, devices, gain, tail_share=1.0):
     ota.write_text(netlist.render("dsm_ota", sizes))
     settings = folder / "settings.spice"
     settings.write_text(f".param cmfb_gain={gain:g}\n")
-    values = benches.run("settle", corner, [ota, STAND_IN, settings], folder / "run")
+    values = benches.run("settle", corner, [ota, STAND_IN, SECOND, settings], folder / "run")
     found = {name: values[name] for name in FIGURES}
     print(f"CMFB gain {gain:g}, tail width x{tail_share:g}: "
           + ", ".join(f"{name} {value:.5g}" for name, value in found.items()))
@@ -78,9 +80,9 @@ def test_bench_step_is_the_reviews(gain_1):
     bottom_plate_step = STEP_SHARE * FULL_SCALE / 2 + FULL_SCALE / 2
     output_step = 2 * SAMPLING_PF / INTEGRATING_PF * bottom_plate_step
     print(f"bottom-plate step {bottom_plate_step:.4f} V against the review's {REVIEW_STEP_V} V, "
-          f"output step {gain_1['step_v']:.5f} V against {output_step:.5f} V by charge")
+          f"output step {gain_1['step1_v']:.5f} V against {output_step:.5f} V by charge")
     assert bottom_plate_step == pytest.approx(REVIEW_STEP_V, abs=0.005)
-    assert gain_1["step_v"] == pytest.approx(output_step, rel=0.01)
+    assert gain_1["step1_v"] == pytest.approx(output_step, rel=0.01)
 
 
 @pytest.mark.parametrize("case", [
@@ -104,12 +106,12 @@ def test_settling_with_a_stable_common_mode(case, request):
 # and 0.82 V. Six more 1 GOhm loads on ports that ideal sources drive moved the figures to 3.8 % and 54 mV.
 def test_common_mode_and_error_with_a_gain_of_4(gain_1, gain_half, review_ota, tmp_path):
     found = settle(tmp_path, review_ota, 4)
-    stable = max(gain_1["common_mode_mv"], gain_half["common_mode_mv"])
+    stable = max(gain_1["common_mode1_mv"], gain_half["common_mode1_mv"])
     low, high = REVIEW_RINGING_PCT
-    print(f"gain 4: common mode {found['common_mode_mv']:.2f} mV against {stable:.2f} mV at gains 1 and 0.5, "
+    print(f"gain 4: common mode {found['common_mode1_mv']:.2f} mV against {stable:.2f} mV at gains 1 and 0.5, "
           f"error {found['error1_pct']:.4f} % against the review's {low} % to {high} % "
           f"within a factor of {FACTOR}")
-    assert found["common_mode_mv"] > 3 * stable
+    assert found["common_mode1_mv"] > 3 * stable
     assert within_factor(found["error1_pct"], low, high)
 
 

@@ -32,6 +32,15 @@ def test_budget_reads_the_ota_rows():
     assert budget.current_a == pytest.approx(450e-6)
 
 
+def test_budget_of_ota2_reads_its_own_rows():
+    budget = ota.budget_from_rows(ROWS, "ota2", **ota.SECOND)
+    print(budget)
+    assert budget.ugf_hz == pytest.approx(90e6)
+    assert budget.swing_v == pytest.approx(0.75)
+    assert budget.current_a == pytest.approx(250e-6)
+    assert budget.tail_current_a == pytest.approx(120e-6)
+
+
 def test_budget_without_rows_fails(tmp_path):
     path = tmp_path / "modulator.toml"
     path.write_text('include = "signoff/modulator.limits.toml"\n')
@@ -51,10 +60,11 @@ def test_budget_missing_file_fails(tmp_path):
         ota.budget_from_rows(tmp_path / "none.toml")
 
 
-def test_bench_load_matches_the_budget():
-    text = open("benches/ota.sp").read()
+@pytest.mark.parametrize("bench, budget", [("ota", ota.Budget()), ("ota2", ota.Budget(**ota.SECOND))])
+def test_bench_load_matches_the_budget(bench, budget):
+    text = open(f"benches/{bench}.sp").read()
     values = dict(re.findall(r"(\w+)=([\d.]+p?)", re.search(r"^\.param vcm.*$", text, re.M)[0]))
-    budget = ota.Budget()
+    print(f"{bench}: beta {values['beta']}, load {values['cload']}")
     assert float(values["beta"]) == pytest.approx(budget.feedback_factor)
     assert float(values["cload"].rstrip("p")) * 1e-12 == pytest.approx(budget.load_f)
 
@@ -220,8 +230,12 @@ def test_input_pair_meets_the_ugf_where_it_binds():
     budget = ota.budget_from_rows(ROWS, ugf_hz=220e6)
     sizes = ota.size(design, tables, budget)
     device = sizes.devices["MP1"]
-    # Need gm = 2 pi f C / beta at the guarded UGF
-    gm_needed = 220e6 * budget.ugf_guard * 2 * math.pi * budget.load_f / budget.feedback_factor
+    # Need gm = 2 pi f C / beta at the guarded UGF, with the output cascodes' drain capacitance in C
+    cascode = budget.tail_current_a / 2
+    output = sum(tables[(kind, "ss_hot")].at_id_per_um(sizes.devices[name]["l"], cascode / sizes.devices[name]["w"])
+                 .cdd_per_um * sizes.devices[name]["w"] for name, kind in (("MNC1", "nfet"), ("MPC1", "pfet")))
+    gm_needed = 220e6 * budget.ugf_guard * 2 * math.pi * (budget.load_f + output) / budget.feedback_factor
+    print(f"output capacitance {output * 1e15:.1f} fF")
     point = tables[("pfet", "ss_hot")].at_id_per_um(device["l"], budget.tail_current_a / 2 / device["w"])
     gm = point.gm_per_um * device["w"]
     print(f"MP1 {device['w']:.2f} um: gm at ss_hot {gm * 1e3:.4f} mS, needed {gm_needed * 1e3:.4f} mS")

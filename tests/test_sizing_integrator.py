@@ -1,4 +1,4 @@
-"""Capacitor and switch sizing of the first integrator."""
+"""Capacitor and switch sizing of the integrators."""
 
 import math
 import tomllib
@@ -74,6 +74,48 @@ def test_ci1_off_a1_fails():
     loop = _loop(ci1=53, unit_f=1e-12)
     with pytest.raises(SizingError, match="CI1 of 53 units") as caught:
         capacitors.size(loop, coefficients=MIM)
+    print(caught.value)
+
+
+def test_second_integrator_takes_the_loops_units():
+    sized = capacitors.size_second(_loop())
+    print(sized.units, sized.figures)
+    assert sized.units == {"CS2": 3, "CB": 1, "CI2": 6, "CC": 2, "CR": 4}
+    assert sized.figures["a2_drawn"] == pytest.approx(0.5)
+    assert sized.figures["a2_b_drawn"] == pytest.approx(1 / 6)
+    assert capacitors.capacitor_lines(sized, "dsm_integrator2") == [
+        "[dsm_integrator2.capacitors]", "CS2 = { units = 3 }", "CB = { units = 1 }", "CI2 = { units = 6 }",
+        "CC = { units = 2 }", "CR = { units = 4 }"]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"ci2": 7}, "a2 = 0.4286"),
+    ({"cs2": 4, "ci2": 8}, "a2_b = 0.125"),
+    ({"cb": 2}, "a2_b = 0.3333"),
+])
+def test_second_integrator_off_its_coefficients_fails(changes, message):
+    with pytest.raises(SizingError, match=message) as caught:
+        capacitors.size_second(_loop(**changes))
+    print(caught.value)
+
+
+def test_top_plate_route_of_integrator_2_charges_cs2_and_cb():
+    sized = capacitors.size_second(_loop())
+    charged = switches.capacitances(sized, switches.SECOND)
+    unit = _loop()["unit_f"]
+    print({name: value * 1e15 for name, value in charged.items()})
+    assert charged["CS2+CB"] == pytest.approx(4 * unit)
+    limits = switches.switch_limits(switches.routes(switches.SECOND), charged)
+    print({name: round(value) for name, value in limits.items()})
+    assert limits["MTOP"] == pytest.approx(2e-9 / (4 * unit) / 2)
+    assert limits["MSUM"] == pytest.approx(1000.0)
+    assert limits["MBV"] == limits["MREFP"] == limits["MREFN"] == pytest.approx(1000.0)
+
+
+def test_switches_of_an_unknown_cell_fail():
+    design, _ = _corners()
+    with pytest.raises(SizingError, match="no switches for cell dsm_integrator3") as caught:
+        switches.switches(design, "dsm_integrator3")
     print(caught.value)
 
 
@@ -253,8 +295,7 @@ def test_switch_stage_flags_cold_misses_and_writes_the_tables(tmp_path):
     # Write the sizes file and read the new tables back
     path = tmp_path / "sizes.toml"
     budget = ["[dsm_integrator1.budget]", *capacitors.budget_lines(sized), *switches.budget_lines(result)]
-    ota.write(path, ota.Sizes({}, {}), "test",
-              (capacitors.capacitor_lines(sized), switches.device_lines(result), budget))
+    ota.write(path, "test", (capacitors.capacitor_lines(sized), switches.device_lines(result), budget))
     table = tomllib.loads(path.read_text())["dsm_integrator1"]
     print(table["capacitors"], table["devices"]["MINN"], table["budget"]["MIN"])
     assert table["capacitors"]["CS1"] == {"units": 10}

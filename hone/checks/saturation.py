@@ -1,4 +1,4 @@
-"""Saturation margins of the OTA signal path."""
+"""Saturation margins of the OTAs' signal paths."""
 
 import math
 from dataclasses import dataclass
@@ -6,7 +6,7 @@ from pathlib import Path
 
 from hone import benches, ngspice
 
-# Tail and signal path of dsm_ota, with their kit model
+# Tail and signal path of either OTA, with their kit model
 SIGNAL_PATH = {"MPT": "pfet", "MP1": "pfet", "MP2": "pfet", "MN1": "nfet", "MN2": "nfet",
                "MNC1": "nfet", "MNC2": "nfet", "MPS1": "pfet", "MPS2": "pfet", "MPC1": "pfet",
                "MPC2": "pfet"}
@@ -53,14 +53,14 @@ def judge(found, limit=MARGIN_V):
     return [item for item in found if item.margin < limit]
 
 
-def deck(corner, netlist):
-    """The OTA bench at its operating point, printing Vds and vdsat of the signal path."""
+def deck(corner, netlist, bench="ota"):
+    """An OTA bench at its operating point, printing Vds and vdsat of the signal path."""
     probes = {f"{device.lower()}_{value}": (device, kind, value)
               for device, kind in SIGNAL_PATH.items() for value in ("vds", "vdsat")}
-    return benches.operating_point_deck("ota", corner, [netlist], probes)
+    return benches.operating_point_deck(bench, corner, [netlist], probes)
 
 
-def run(corner, netlist, folder):
-    """Margins of the signal path at one corner."""
-    values = ngspice.run(deck(corner, netlist), Path(folder), name="saturation")
+def run(corner, netlist, folder, bench="ota"):
+    """Margins of the signal path at one corner, on the OTA bench ota or ota2."""
+    values = ngspice.run(deck(corner, netlist, bench), Path(folder), name="saturation")
     return margins(values)

@@ -6,11 +6,12 @@ import subprocess
 from pathlib import Path
 
 from hone.layout import ota
-from hone.layout.ota import CELL, LayoutError
+from hone.layout.ota import LayoutError
 from hone.netlist import NetlistError, load_sizes
 
-INTEGRATOR = "dsm_integrator1"
-CELLS = (CELL, INTEGRATOR)
+INTEGRATORS = ("dsm_integrator1", "dsm_integrator2")
+# Draw each OTA before the integrator that places it
+CELLS = ota.CELLS + INTEGRATORS
 MAGIC_MINUTES = 5
 
 
@@ -28,7 +29,7 @@ def builder(cell):
     """Return the module that lays out CELL."""
     if cell not in CELLS:
         raise LayoutError(f"no layout for cell {cell}")
-    if cell == CELL:
+    if cell in ota.CELLS:
         return ota
     # Import the integrator here, since its MIM arrays import run_magic from this module
     from hone.layout import integrator
@@ -37,7 +38,7 @@ def builder(cell):
 
 def script(cell, sizes, sizes_name):
     """Return the Tcl that draws CELL and writes ../gds/CELL.gds from the script's folder."""
-    canvas = builder(cell).layout(sizes)
+    canvas = builder(cell).layout(sizes, cell)
     title = f"{cell} layout, written by hone layout from {sizes_name}"
     return canvas.tcl(cell, title, f"../gds/{cell}.gds"), canvas
 
@@ -83,8 +84,8 @@ def write(sizes_path, out_folder, cells=CELLS, run=True):
     written = []
     for cell in cells:
         # Draw the integrator's MIM arrays first, so that its script finds their .mag files
-        if cell == INTEGRATOR:
-            builder(cell).write_arrays(sizes, out_folder, run)
+        if cell in INTEGRATORS:
+            builder(cell).write_arrays(sizes, cell, out_folder, run)
         tcl, canvas = script(cell, sizes, Path(sizes_path).name)
         tcl_path = layout_folder / f"{cell}.tcl"
         tcl_path.write_text(tcl)

@@ -138,9 +138,12 @@ class Canvas:
                  "# Name the empty start cell, so that no old .mag is read",
                  f"cellname rename (UNNAMED) {cell}", f"load {cell}", ""]
         lines += [
-            "# Move a generated device so that its own origin sits at X Y",
+            "# Move a generated device so that its own origin sits at X Y, and keep its cell to write",
+            "set generated {}",
             "proc place_origin {name x y} {",
+            "    global generated",
             "    set definition [instance list celldef $name]",
+            "    lappend generated $definition",
             "    select cell $name",
             "    delete",
             "    getcell $definition child 0 0 parent $x $y",
@@ -178,6 +181,8 @@ class Canvas:
         for label in sorted(self.labels, key=lambda label: label.index):
             lines.append(f"{label.rect.tcl_box()}; label {label.text} c {label.layer}")
             lines.append(f"port make {label.index}")
-        lines += ["", "# Write the layout", "select top cell", "writeall force", f"gds write {gds_path}",
+        # Write the cells made here only, since Magic rewrites a subcell read from its .mag on a 10 nm grid
+        lines += ["", "# Write the layout", "select top cell",
+                  f"writeall force {cell} {{*}}[lsort -unique $generated]", f"gds write {gds_path}",
                   "quit -noprompt", ""]
         return "\n".join(lines)

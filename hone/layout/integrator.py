@@ -1,7 +1,8 @@
-"""Floorplan and routing of the first integrator dsm_integrator1."""
+"""Floorplan and routing of the integrators."""
 
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 from hone.layout import mim, ota, taps
 from hone.layout.canvas import Canvas, Rect, snap
@@ -9,11 +10,6 @@ from hone.layout.mos import GATE_TO_POLY_CONTACT, Mos, finger_width, length_nm
 from hone.layout.ota import LayoutError
 from hone.netlist import PORTS
 
-CELL = "dsm_integrator1"
-PORT_ORDER = PORTS[CELL]
-MAIN = f"{CELL}_main"
-CMFB = f"{CELL}_cmfb"
-RESONATOR = f"{CELL}_resonator"
 KINDS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}
 # Clockwise quarter turn, which brings an array's top plates to its upper edge
 TURN = "90"
@@ -33,30 +29,35 @@ BUS_TAP = 1500       # via3 centre beyond the end of an array bus
 GATE_TO_TAP = 500    # gate bar centre to tap strip centre
 ROW_GAP = 700        # top of the nfet diffusion to the pfet gate bar
 WELL_ENCLOSURE = 180
-OTA_GAP = 1000       # top edge of the main array to the bottom of the OTA
-ARRAY_GAP = 1500     # metal4 of the band's arrays to the main array
+OTA_GAP = 1000       # top edge of the main array, or of MSUM below the OTA, to the bottom of the OTA
+OTA_CLEAR = 1500     # MSUM and its runs to anything the OTA draws
+LINE_CLEAR = 900     # the OTA's side to the innermost side line
+BAR_DROP = 700       # bottom edge of the main array to the highest collector bar
+ARRAY_GAP = 240      # the band to the main array, besides a track pitch for each collector bar
+BAND_GAP = 1000      # the CMFB array to whatever lies left of it in the band
 SIDE = 500           # the cell's edge beyond the outermost side line
 
-# Side lines beyond the main array's right edge, P side, mirrored for N: (net key, offset, width)
+# Side lines beyond the side edge, P side, mirrored for N: (net key, offset from the edge, width)
 # Keep P2E outside the VSS line, so that it runs beside no line that floats; the guard, a VSS line,
 # keeps CMG off the top plate
 SIDE_LINES = (("output", 1900, 1000), ("top", 2900, 300), ("guard", 3500, 300), ("CMG", 4100, 300),
               ("REPLICA", 4700, 300), ("VSS", 5400, 600), ("P2E", 6200, 300), ("VDDA", 6900, 600))
+# The blocks end this far inside the TOP line: half the line, its spacing and 0.6 um
+BLOCK_TO_TOP = 150 + 140 + 600
 # Lines that only the P side has, and the lines that go on down into the channel
 P_ONLY = ("CMG", "REPLICA")
 DROPPED_LINES = ("top", "guard", "CMG", "REPLICA", "VSS", "P2E")
-# Lanes of the arrays from the lowest up. Keep SUMP and SUMN last, on the outer top-plate buses, where
-# the OTA's input stacks pass DRC. Beside each output lies its own summing lane, never the other's.
-MAIN_ORDER = ("TOPP", "BOTTOMP", "BOTTOMN", "TOPN", "SUMP", "OUTN", "OUTP", "SUMN")
 # Mirror each side's nets about the middle of the CMFB array's lanes
 CMFB_ORDER = ("OUTP", "SENSEP", "REFRESHP", "CMG", "REFRESHN", "SENSEN", "OUTN")
+# Capacitors of the CMFB array: (name in the sizes, top net key, bottom net key)
+CMFB_CAPACITORS = (("CC", "CMG", "output"), ("CR", "refresh", "sense"))
 
 
 def side_nets(side):
-    """Net names of one side of the integrator, as the schematic names them."""
+    """Net names of one side of an integrator, as the schematics name them."""
     other = "N" if side == "P" else "P"
     return {
-        "input": f"IN{side}", "bottom": f"BOTTOM{side}", "top": f"TOP{side}",
+        "input": f"IN{side}", "bottom": f"BOTTOM{side}", "top": f"TOP{side}", "dac": f"DAC{side}",
         "summing": "SUMN" if side == "P" else "SUMP", "output": f"OUT{side}", "other": f"X2{other}",
         "resonator": f"RESONATOR{side}", "sense": f"SENSE{side}", "refresh": f"REFRESH{side}",
         "high": "P2D" if side == "P" else "P2DB", "low": "P2DB" if side == "P" else "P2D",
@@ -83,8 +84,8 @@ class Switch:
     p_gate: str | None
 
 
-def switches(side):
-    """The switches of one side's block, from the inner end (the axis) outwards.
+def first_switches(side):
+    """The switches of one side's block of dsm_integrator1, from the inner end (the axis) outwards.
 
     The order and the sense of each switch put a driven column (VCM, an input, an output, a
     bottom plate or a reference) at both ends of every run of shared gates, next to its gate
@@ -105,32 +106,107 @@ def switches(side):
     )
 
 
-def device_sizes(sizes):
-    """Return {name: (kind, finger width nm, length nm, fingers)} for the integrator's switches."""
+def second_switches(side):
+    """The switches of one side's block of dsm_integrator2, from the inner end (the axis) outwards.
+
+    As in dsm_integrator1, a driven column ends every run of shared gates wherever the switches
+    allow it. MBV joins the other P2 switches and MDV the P1 switches, so that the bottom plate of
+    CS2 and the DAC plate of CB add no gate runs of their own.
+    """
+    net = side_nets(side)
+    return (
+        Switch("MCVCM", "MCVCMN", "MCVCMP", "VCM", net["sense"], "P2", "P2_B"),
+        Switch("MCREP", "MCREPN", "MCREPP", net["refresh"], "REPLICA", "P2", "P2_B"),
+        Switch("MBV", "MBVN", "MBVP", net["bottom"], "VCM", "P2", "P2_B"),
+        Switch("MCOUT", "MCOUTN", "MCOUTP", net["output"], net["sense"], "P1", "P1_B"),
+        Switch("MCGATE", "MCGATEN", "MCGATEP", "CMG", net["refresh"], "P1", "P1_B"),
+        Switch("MIN", "MINN", "MINP", net["bottom"], net["input"], "P1", "P1_B"),
+        Switch("MDV", "MDVN", "MDVP", net["dac"], "VCM", "P1", "P1_B"),
+        Switch("MREFP", None, "MREFP", net["dac"], "VREFP", None, f"{net['high']}_B"),
+        Switch("MTOP", "MTOP", None, net["top"], "VCMI", "P1E", None),
+        Switch("MREFN", "MREFN", None, net["dac"], "VREFN", net["low"], None),
+    )
+
+
+@dataclass(frozen=True)
+class Design:
+    """What sets one integrator apart, for the floorplan that draws them all."""
+    cell: str
+    ota: str
+    switches: Callable
+    # Main array: (name in the sizes, top net key, bottom net key)
+    capacitors: tuple
+    # Keys of the nets that climb from the blocks onto the main array's buses, highest collector bar first
+    climbing: tuple
+    # Lanes of the main array from the lowest up
+    main_order: tuple
+    # The square capacitor of the resonator array, where the integrator has one
+    resonator: str | None = None
+
+    @property
+    def main(self):
+        return f"{self.cell}_main"
+
+    @property
+    def cmfb(self):
+        return f"{self.cell}_cmfb"
+
+    @property
+    def resonator_cell(self):
+        return f"{self.cell}_resonator" if self.resonator else None
+
+
+# Keep SUMP and SUMN last in the lanes of the main array, on the outer top-plate buses, where the OTA's
+# input stacks pass DRC. Beside each output lies its own summing lane, never the other's.
+DESIGNS = {design.cell: design for design in (
+    Design(cell="dsm_integrator1", ota="dsm_ota", switches=first_switches,
+           capacitors=(("CS1", "top", "bottom"), ("CI1", "summing", "output")),
+           climbing=("output", "bottom"),
+           main_order=("TOPP", "BOTTOMP", "BOTTOMN", "TOPN", "SUMP", "OUTN", "OUTP", "SUMN"),
+           resonator="CG"),
+    Design(cell="dsm_integrator2", ota="dsm_ota2", switches=second_switches,
+           capacitors=(("CS2", "top", "bottom"), ("CB", "top", "dac"), ("CI2", "summing", "output")),
+           climbing=("output", "bottom", "dac"),
+           main_order=("TOPP", "BOTTOMP", "DACP", "DACN", "BOTTOMN", "TOPN", "SUMP", "OUTN", "OUTP",
+                       "SUMN")),
+)}
+
+
+def design_of(cell):
+    """Return the Design of an integrator cell."""
+    if cell not in DESIGNS:
+        raise LayoutError(f"no integrator layout for cell {cell}")
+    return DESIGNS[cell]
+
+
+def device_sizes(sizes, cell):
+    """Return {name: (kind, finger width nm, length nm, fingers)} for the switches of the integrator CELL."""
+    design = design_of(cell)
     try:
-        table = sizes[CELL]["devices"]
+        table = sizes[cell]["devices"]
     except KeyError as error:
-        raise LayoutError(f"the sizes hold no table [{CELL}.devices]: missing {error}") from error
-    names = {name for switch in switches("P") for name in (switch.nfet, switch.pfet) if name} | {"MSUM"}
+        raise LayoutError(f"the sizes hold no table [{cell}.devices]: missing {error}") from error
+    switches = design.switches("P")
+    names = {name for switch in switches for name in (switch.nfet, switch.pfet) if name} | {"MSUM"}
     missing = sorted(name for name in names if name not in table)
     if missing:
-        raise LayoutError(f"sizes of {CELL}: no device {', '.join(missing)}")
+        raise LayoutError(f"sizes of {cell}: no device {', '.join(missing)}")
     result = {}
     for name in sorted(names):
         device = table[name]
         try:
             kind, width, length, fingers = device["type"], device["w"], device["l"], device["nf"]
         except (KeyError, TypeError) as error:
-            raise LayoutError(f"sizes of {CELL}: {name} needs type, w, l and nf") from error
+            raise LayoutError(f"sizes of {cell}: {name} needs type, w, l and nf") from error
         if kind not in KINDS:
-            raise LayoutError(f"sizes of {CELL}: {name} has type {kind}, not one of {', '.join(KINDS)}")
+            raise LayoutError(f"sizes of {cell}: {name} has type {kind}, not one of {', '.join(KINDS)}")
         if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-            raise LayoutError(f"sizes of {CELL}: {name} needs a whole nf of at least 1, not {fingers}")
+            raise LayoutError(f"sizes of {cell}: {name} needs a whole nf of at least 1, not {fingers}")
         finger, drawn_length = finger_width(float(width), fingers), length_nm(float(length))
         if finger < 420:
-            raise LayoutError(f"sizes of {CELL}: {name} has fingers of {finger / 1000:.3f} um, below 0.42 um")
+            raise LayoutError(f"sizes of {cell}: {name} has fingers of {finger / 1000:.3f} um, below 0.42 um")
         if drawn_length != 150:
-            raise LayoutError(f"sizes of {CELL}: {name} has l = {length} um; the switch rows are drawn "
+            raise LayoutError(f"sizes of {cell}: {name} has l = {length} um; the switch rows are drawn "
                               f"for 0.15 um")
         result[name] = (KINDS[kind], finger, drawn_length, fingers)
     return result
@@ -138,35 +214,52 @@ def device_sizes(sizes):
 
 # MIM arrays
 
-def array_requests(sizes):
-    """Return [(cell, counts, nets, unit um, lane order)] for the three arrays of the integrator."""
+def side_capacitors(capacitors, units):
+    """Return the counts and nets of both sides' capacitors, (name, top key, bottom key) each."""
+    counts, nets = {}, {}
+    for name, top, bottom in capacitors:
+        for side in ("P", "N"):
+            net = side_nets(side)
+            counts[f"{name}{side}"] = units[name]
+            nets[f"{name}{side}"] = (net[top], net[bottom])
+    return counts, nets
+
+
+def array_requests(sizes, cell):
+    """Return [(cell, counts, nets, unit um, lane order)] for the arrays of the integrator CELL."""
+    design = design_of(cell)
+    capacitors = design.capacitors + CMFB_CAPACITORS
+    names = [name for name, _, _ in capacitors]
+    needs = f"units of {', '.join(names[:-1])} and {names[-1]}"
+    if design.resonator:
+        needs += f" and the w and l of {design.resonator}"
     try:
-        capacitors = sizes[CELL]["capacitors"]
-        units = {name: capacitors[name]["units"] for name in ("CS1", "CI1", "CC", "CR")}
-        resonator = capacitors["CG"]
-        width, length = resonator["w"], resonator["l"]
+        table = sizes[cell]["capacitors"]
+        units = {name: table[name]["units"] for name in names}
+        if design.resonator:
+            width, length = table[design.resonator]["w"], table[design.resonator]["l"]
     except (KeyError, TypeError) as error:
-        raise LayoutError(f"sizes of {CELL}: the capacitors need units of CS1, CI1, CC and CR and the "
-                          f"w and l of CG: missing {error}") from error
-    if width != length:
-        raise LayoutError(f"sizes of {CELL}: CG is {width} x {length} um; its array takes a square unit")
-    main = ({"CS1P": units["CS1"], "CS1N": units["CS1"], "CI1P": units["CI1"], "CI1N": units["CI1"]},
-            {"CS1P": ("TOPP", "BOTTOMP"), "CS1N": ("TOPN", "BOTTOMN"), "CI1P": ("SUMN", "OUTP"),
-             "CI1N": ("SUMP", "OUTN")})
-    cmfb = ({"CCP": units["CC"], "CCN": units["CC"], "CRP": units["CR"], "CRN": units["CR"]},
-            {"CCP": ("CMG", "OUTP"), "CCN": ("CMG", "OUTN"), "CRP": ("REFRESHP", "SENSEP"),
-             "CRN": ("REFRESHN", "SENSEN")})
-    cg = ({"CGP": 1, "CGN": 1}, {"CGP": ("TOPP", "RESONATORP"), "CGN": ("TOPN", "RESONATORN")})
-    return [(MAIN, *main, mim.UNIT_UM, MAIN_ORDER), (CMFB, *cmfb, mim.UNIT_UM, CMFB_ORDER),
-            (RESONATOR, *cg, float(width), None)]
+        raise LayoutError(f"sizes of {cell}: the capacitors need {needs}: missing {error}") from error
+    requests = [(design.main, *side_capacitors(design.capacitors, units), mim.UNIT_UM, design.main_order),
+                (design.cmfb, *side_capacitors(CMFB_CAPACITORS, units), mim.UNIT_UM, CMFB_ORDER)]
+    if design.resonator:
+        name = design.resonator
+        if width != length:
+            raise LayoutError(f"sizes of {cell}: {name} is {width} x {length} um; its array takes a square "
+                              f"unit")
+        requests.append((design.resonator_cell, {f"{name}P": 1, f"{name}N": 1},
+                         {f"{name}P": ("TOPP", "RESONATORP"), f"{name}N": ("TOPN", "RESONATORN")},
+                         float(width), None))
+    return requests
 
 
-def write_arrays(sizes, out_folder, run=True):
-    """Write and draw the integrator's three arrays into OUT_FOLDER, before the integrator's script."""
-    if run and not (Path(out_folder) / "layout" / f"{ota.CELL}.mag").is_file():
-        raise LayoutError(f"{CELL} places {ota.CELL}, so draw {ota.CELL} into {out_folder} first")
-    return [mim.write(cell, mim.plan(counts), nets, out_folder, unit=unit, run=run, order=order)
-            for cell, counts, nets, unit, order in array_requests(sizes)]
+def write_arrays(sizes, cell, out_folder, run=True):
+    """Write and draw the arrays of the integrator CELL into OUT_FOLDER, before the integrator's script."""
+    design = design_of(cell)
+    if run and not (Path(out_folder) / "layout" / f"{design.ota}.mag").is_file():
+        raise LayoutError(f"{cell} places {design.ota}, so draw {design.ota} into {out_folder} first")
+    return [mim.write(name, mim.plan(counts), nets, out_folder, unit=unit, run=run, order=order)
+            for name, counts, nets, unit, order in array_requests(sizes, cell)]
 
 
 @dataclass(frozen=True)
@@ -234,6 +327,10 @@ def stack(canvas, x, y, upright=False):
     via2(canvas, x, y)
     canvas.paint("via3", Rect.centred(x, y, 320, 320))
     canvas.paint("metal4", Rect.centred(x, y, 330, 330))
+
+
+def overlap(first, second):
+    return first.x0 < second.x1 and second.x0 < first.x1 and first.y0 < second.y1 and second.y0 < first.y1
 
 
 def strap(canvas, x, y0, y1, width=STRAP):
@@ -397,11 +494,12 @@ class Block:
     -U on the N side, so that the two blocks mirror each other.
     """
 
-    def __init__(self, side, sizes, inner):
+    def __init__(self, side, sizes, inner, switches):
         self.side = side
         self.sign = 1 if side == "P" else -1
         self.nets = side_nets(side)
         self.sizes = sizes
+        self.switches = switches(side)
         self.units = []
         self.stubs = []      # (u, net, "n" or "p")
         self.runs = []       # (gate net, kind, [units], stub u)
@@ -460,7 +558,7 @@ class Block:
     def gate_runs(self):
         """Group neighbouring switches whose nfet and pfet gates are both the same."""
         runs = []
-        for switch in switches(self.side):
+        for switch in self.switches:
             previous = runs[-1][-1] if runs else None
             if (previous and switch.n_gate and switch.p_gate
                     and (previous.n_gate, previous.p_gate) == (switch.n_gate, switch.p_gate)):
@@ -579,53 +677,76 @@ class Block:
 
 
 class IntegratorLayout:
-    """The layout of dsm_integrator1 from one sizes table."""
+    """The layout of one integrator from its table of the sizes."""
 
-    def __init__(self, sizes):
-        self.sizes = device_sizes(sizes)
-        self.requests = array_requests(sizes)
-        self.arrays = {cell: mim.draw(mim.plan(counts), nets, unit, order=order)
-                       for cell, counts, nets, unit, order in self.requests}
-        builder = ota.OtaLayout(sizes)
+    def __init__(self, sizes, cell):
+        self.design = design_of(cell)
+        self.cell = cell
+        self.sizes = device_sizes(sizes, cell)
+        self.requests = array_requests(sizes, cell)
+        self.arrays = {name: mim.draw(mim.plan(counts), nets, unit, order=order)
+                       for name, counts, nets, unit, order in self.requests}
+        builder = ota.OtaLayout(sizes, self.design.ota)
         builder.draw()
         self.ota_labels = {label.text: label.rect for label in builder.canvas.labels}
         self.ota_box = builder.canvas.bbox()
+        # Everything the OTA draws, its devices grown by what their generator adds around the diffusion
+        self.ota_shapes = ([rect for _, rect in builder.canvas.shapes]
+                           + [device.diffusion.grow(1000) for device in builder.all_devices()])
         self.canvas = Canvas()
         self.channel = Channel()
 
     # Floorplan
 
     def floorplan(self):
-        main = self.arrays[MAIN]
+        main = self.arrays[self.design.main]
         width, height = turned_size(main)
         self.main_left = -(width // 2 // 5) * 5
         self.main_right = self.main_left + width
+        self.ota_x = self.centre_ota()
         # Fix the blocks and the arrays of the band along x first
-        self.line_x = {}
-        for key, offset, line_width in SIDE_LINES:
-            self.line_x[key] = (self.main_right + offset, line_width)
-        outer = self.line_x["top"][0] - 150 - 140 - 600
-        probe = Block("P", self.sizes, 0)
+        probe = Block("P", self.sizes, 0, self.design.switches)
         span = probe.outer - probe.inner
-        self.blocks = {side: Block(side, self.sizes, outer - span) for side in ("P", "N")}
-        self.band_inner = outer - span
+        band = self.plan_band()
+        self.line_x = {key: (self.side_edge(span, band) + offset, line_width)
+                       for key, offset, line_width in SIDE_LINES}
+        self.band_inner = self.line_x["top"][0] - BLOCK_TO_TOP - span
+        self.blocks = {side: Block(side, self.sizes, self.band_inner, self.design.switches)
+                       for side in ("P", "N")}
+        self.centre_band(band)
         # Stack from the bottom: channel, VSS rail, band, main array, OTA
-        self.plan_band()
         self.channel_bottom = 0
         self.rail = self.channel_bottom + self.channel_estimate() + 600
         for block in self.blocks.values():
             block.build(self.rail)
         band_top = max(max(block.top for block in self.blocks.values()),
-                       self.array_bottom() + max(self.cmfb_size[1], self.resonator_size[1]))
-        self.main_bottom = band_top + ARRAY_GAP
+                       self.array_bottom() + max(size[1] for size in self.band_sizes().values()))
+        self.main_bottom = band_top + ARRAY_GAP + len(self.design.climbing) * TRACK_PITCH
         self.main_top = self.main_bottom + height
+        self.corner = self.corner_u()
+        self.corner_tap_y = self.main_top + 500
         self.ota_y = self.main_top + OTA_GAP
-        self.ota_x = self.centre_ota()
+        # Raise the OTA over MSUM where MSUM finds no room beside the OTA's input pair
+        if not self.corner_clears_ota():
+            self.ota_y = self.corner_mos(1).gate_bar().y1 + OTA_GAP
         self.top = self.ota_y + self.ota_box.y1
+
+    def side_edge(self, span, band):
+        """Return the x of the side edge, from which the side lines are set out.
+
+        It is the main array's right edge, or further out where the lines must clear the OTA or where
+        blocks of SPAN must leave BAND between them.
+        """
+        offset = {key: (offset, line_width) for key, offset, line_width in SIDE_LINES}
+        output, output_width = offset["output"]
+        ota_reach = max(self.ota_edge(1), -self.ota_edge(-1)) + LINE_CLEAR - (output - output_width // 2)
+        half_band = (band + 9) // 10 * 5
+        band_reach = half_band + span + BLOCK_TO_TOP - offset["top"][0]
+        return max(self.main_right, ota_reach, band_reach)
 
     def centre_ota(self):
         """Shift the OTA off the axis as little as puts both its inputs' stacks beside rows of units."""
-        main = self.arrays[MAIN]
+        main = self.arrays[self.design.main]
         inputs = [self.ota_labels[name].centre[0] for name in ("INP", "INN")]
         for step in range(0, 10000, 5):
             for shift in (step, -step):
@@ -636,21 +757,34 @@ class IntegratorLayout:
     def ota_edge(self, sign):
         return self.ota_x + (self.ota_box.x1 if sign > 0 else self.ota_box.x0)
 
+    def band_sizes(self):
+        """Return {array cell: (width, height)} of the band's arrays as placed."""
+        sizes = {}
+        if self.design.resonator:
+            sizes[self.design.resonator_cell] = turned_size(self.arrays[self.design.resonator_cell])
+        box = self.arrays[self.design.cmfb].bbox()
+        sizes[self.design.cmfb] = (box.width, box.height)
+        return sizes
+
     def plan_band(self):
-        """Put the resonator and the CMFB array between the blocks, with room for their taps."""
-        self.resonator_size = turned_size(self.arrays[RESONATOR])
-        box = self.arrays[CMFB].bbox()
-        self.cmfb_size = (box.width, box.height)
-        left = -self.band_inner + 400
-        self.resonator_x = left + BUS_TAP + 400
-        self.cmfb_x = self.resonator_x + self.resonator_size[0] + BUS_TAP + 600 + 1000
-        room = self.band_inner - 400 - (self.cmfb_x + self.cmfb_size[0])
-        if room < 0:
-            raise LayoutError(f"the CMFB array overlaps the P switches by {-room / 1000:.3f} um")
-        # Centre the pair of arrays between the blocks
-        shift = (room // 2 // 5) * 5
-        self.resonator_x += shift
+        """Lay the resonator array, if any, and the CMFB array out from x = 0 with room for their taps.
+
+        Return the width that they need between the blocks.
+        """
+        sizes = self.band_sizes()
+        x = 400
+        if self.design.resonator:
+            self.resonator_x = x + BUS_TAP + 400
+            x = self.resonator_x + sizes[self.design.resonator_cell][0] + BUS_TAP + 600
+        self.cmfb_x = x + BAND_GAP
+        return self.cmfb_x + sizes[self.design.cmfb][0] + 400
+
+    def centre_band(self, band):
+        """Move the band's arrays to the middle between the blocks."""
+        shift = -self.band_inner + ((2 * self.band_inner - band) // 2 // 5) * 5
         self.cmfb_x += shift
+        if self.design.resonator:
+            self.resonator_x += shift
 
     def channel_estimate(self):
         """Height of the channel, from a dry run of every drop at its final x."""
@@ -671,26 +805,56 @@ class IntegratorLayout:
         return dry.height
 
     def bus_nets(self):
-        return {"BOTTOMP", "BOTTOMN", "OUTP", "OUTN"}
+        return {side_nets(side)[key] for side in ("P", "N") for key in self.design.climbing}
 
     def array_bottom(self):
         return self.rail + 600 + BUS_TAP + 700
 
+    def corner_u(self):
+        """U of MSUM: near the main array's corner, its summing column beside a row of units."""
+        main = self.arrays[self.design.main]
+        for u in range(self.main_right - 2200, self.main_right - 12000, -5):
+            if all(clear_of_lanes(main, sign * (u - COLUMN) - self.main_left) for sign in (1, -1)):
+                return u
+        raise LayoutError("no place for MSUM beside a row of the main array")
+
+    def corner_mos(self, sign):
+        """MSUM of the side of SIGN, above the substrate tap at the main array's top edge."""
+        kind, finger, length, _ = self.sizes["MSUM"]
+        y = self.corner_tap_y + 600 + finger // 2
+        return Mos(f"MSUM_{'P' if sign > 0 else 'N'}", kind, finger, length, 1, "top", "", "", "",
+                   x=sign * self.corner, y=y, extra={"full_metal": True})
+
+    def corner_clears_ota(self):
+        """Whether MSUM, its tap and its runs out to the side lines keep OTA_CLEAR from all the OTA draws."""
+        outer = self.line_x["VDDA"][0]
+        for sign in (1, -1):
+            top = self.corner_mos(sign).gate_bar().y1
+            area = Rect.span(sign * (self.corner - 600), self.corner_tap_y - taps.TAP // 2, sign * outer, top)
+            area = Rect(area.x0 - self.ota_x, area.y0 - self.ota_y, area.x1 - self.ota_x,
+                        area.y1 - self.ota_y).grow(OTA_CLEAR)
+            if any(overlap(area, shape) for shape in self.ota_shapes):
+                return False
+        return True
+
     # Placement of the arrays
 
     def place_arrays(self):
-        main = self.arrays[MAIN]
-        self.main = Placed(MAIN, main, (self.main_left, self.main_top), True)
-        resonator = self.arrays[RESONATOR]
+        design = self.design
+        self.main = Placed(design.main, self.arrays[design.main], (self.main_left, self.main_top), True)
         bottom = self.array_bottom()
-        self.resonator = Placed(RESONATOR, resonator, (self.resonator_x, bottom + self.resonator_size[1]),
-                                True)
-        self.cmfb = Placed(CMFB, self.arrays[CMFB], (self.cmfb_x, bottom), False)
-        for placed in (self.main, self.resonator, self.cmfb):
+        self.cmfb = Placed(design.cmfb, self.arrays[design.cmfb], (self.cmfb_x, bottom), False)
+        self.resonator = None
+        if design.resonator:
+            height = self.band_sizes()[design.resonator_cell][1]
+            self.resonator = Placed(design.resonator_cell, self.arrays[design.resonator_cell],
+                                    (self.resonator_x, bottom + height), True)
+        self.band = [placed for placed in (self.resonator, self.cmfb) if placed]
+        for placed in [self.main] + self.band:
             orientation = TURN if placed.turned else ""
             self.canvas.getcell(placed.cell, placed.cell, placed.origin, placed.box, orientation)
         box = Rect(self.ota_edge(-1), self.ota_y, self.ota_edge(1), self.ota_y + self.ota_box.y1)
-        self.canvas.getcell(ota.CELL, "OTA", (self.ota_x, self.ota_y), box)
+        self.canvas.getcell(design.ota, "OTA", (self.ota_x, self.ota_y), box)
 
     def bus_y(self, net):
         """Centre y of one of the main array's horizontal buses."""
@@ -699,17 +863,18 @@ class IntegratorLayout:
     def array_drops(self):
         """Return [(net, x)] for the band arrays' drops into the channel, at their final x."""
         drops = []
-        resonator = self.arrays[RESONATOR]
-        width = self.resonator_size[0]
-        # Turned, the bottom plates' buses run along the lower edge; tap them beside the rows of units
-        clear = [along for along in range(0, width, 5) if clear_of_lanes(resonator, along)]
-        first = clear[0]
-        second = next(along for along in clear if along >= first + STRAP_PITCH)
-        drops.append(("RESONATORN", self.resonator_x + first))
-        drops.append(("RESONATORP", self.resonator_x + second))
-        drops.append(("TOPN", self.resonator_x - BUS_TAP))
-        drops.append(("TOPP", self.resonator_x + width + BUS_TAP))
-        for net, pin in self.arrays[CMFB].pins().items():
+        if self.design.resonator:
+            resonator = self.arrays[self.design.resonator_cell]
+            width = self.band_sizes()[self.design.resonator_cell][0]
+            # Turned, the bottom plates' buses run along the lower edge; tap them beside the rows of units
+            clear = [along for along in range(0, width, 5) if clear_of_lanes(resonator, along)]
+            first = clear[0]
+            second = next(along for along in clear if along >= first + STRAP_PITCH)
+            drops.append(("RESONATORN", self.resonator_x + first))
+            drops.append(("RESONATORP", self.resonator_x + second))
+            drops.append(("TOPN", self.resonator_x - BUS_TAP))
+            drops.append(("TOPP", self.resonator_x + width + BUS_TAP))
+        for net, pin in self.arrays[self.design.cmfb].pins().items():
             if net != "VSS":
                 drops.append((net, self.cmfb_x + pin.centre[0]))
         return drops
@@ -734,8 +899,8 @@ class IntegratorLayout:
         bars = {}
         for side in ("P", "N"):
             nets = side_nets(side)
-            bars[nets["output"]] = self.main_bottom - 700
-            bars[nets["bottom"]] = self.main_bottom - 700 - TRACK_PITCH
+            for index, key in enumerate(self.design.climbing):
+                bars[nets[key]] = self.main_bottom - BAR_DROP - index * TRACK_PITCH
         for block in self.blocks.values():
             block.draw(canvas, self.channel, bars)
             self.draw_bus_taps(block, bars)
@@ -749,27 +914,49 @@ class IntegratorLayout:
         self.draw_ports()
         return canvas
 
+    def climbable(self, x):
+        """Whether a riser at X may climb onto a bus of the main array, or onto the bus carried past its side.
+
+        On the array a riser's stack stands beside a row of units. Past the side its pad keeps capm.11
+        from the array's outer units, and its strap keeps a strap pitch from the output line.
+        """
+        box = self.main.box
+        if box.x0 <= x <= box.x1:
+            return clear_of_lanes(self.arrays[self.design.main], x - box.x0)
+        line, width = self.line_x["output"]
+        beyond = PAD_LENGTH // 2 + mim.CAP_TO_METAL3
+        outside = x <= box.x0 - beyond or x >= box.x1 + beyond
+        return outside and abs(x) + STRAP // 2 + (STRAP_PITCH - STRAP) <= line - width // 2
+
+    def bar_clear(self, x0, x1, y):
+        """Whether a collector bar from X0 to X1 at Y keeps capm.11 from the capacitors of the band."""
+        for placed in self.band:
+            box = placed.box
+            near = x1 + mim.CAP_TO_METAL3 > box.x0 and x0 - mim.CAP_TO_METAL3 < box.x1
+            if near and y - TRACK // 2 < box.y1 - mim.BOTTOM_SURROUND + mim.CAP_TO_METAL3:
+                return False
+        return True
+
     def draw_bus_taps(self, block, bars):
         """Join a block's climbing straps in a metal3 bar per net and climb to the bus where it is clear.
 
         The bottom plate's riser passes the output straps on its way up, so it keeps a strap pitch
-        from them.
+        from them. A riser past the main array's side climbs onto the bus carried out on metal4.
         """
         canvas = self.canvas
         rising = block.rising(bars)
-        main = self.arrays[MAIN]
         taken = []
         for net in sorted(rising, key=lambda net: bars[net], reverse=True):
             xs = rising[net]
             low, high = min(xs), max(xs)
             middle = snap((low + high) / 2)
-            reach = range(max(low - 8000, self.main.box.x0), min(high + 8000, self.main.box.x1) + 5, 5)
-            candidates = sorted(reach, key=lambda x: (abs(x - middle), x))
+            candidates = sorted(range(low - 8000, high + 8005, 5), key=lambda x: (abs(x - middle), x))
             blocked = [x for other, positions in rising.items() if other != net and bars[other] > bars[net]
                        for x in positions] + taken
+            y = bars[net]
             risers = []
             for x in candidates:
-                if not clear_of_lanes(main, x - self.main.box.x0):
+                if not self.climbable(x):
                     continue
                 if any(abs(x - other) < STRAP_PITCH for other in blocked):
                     continue
@@ -777,14 +964,16 @@ class IntegratorLayout:
                     continue
                 if any(abs(x - strap_x) < STRAP_PITCH and x != strap_x for strap_x in xs):
                     continue
+                span = xs + risers + [x]
+                if not self.bar_clear(min(span) - END, max(span) + END, y):
+                    continue
                 risers.append(x)
                 if len(risers) == 2:
                     break
             if not risers:
                 raise LayoutError(f"no clear place for {net} to climb onto its bus of the main array")
             taken += risers
-            y = bars[net]
-            bus = self.bus_y(net)
+            bus = self.main.pin(net)
             canvas.note(f"Collect {net} under the main array and climb onto its bus")
             span = xs + risers
             canvas.paint("metal3", Rect(min(span) - END, y - TRACK // 2, max(span) + END,
@@ -792,8 +981,12 @@ class IntegratorLayout:
             for x in risers:
                 if x not in xs:
                     via2(canvas, x, y)
-                canvas.paint("metal2", Rect(x - STRAP // 2, y - END, x + STRAP // 2, bus + END))
-                stack(canvas, x, bus)
+                canvas.paint("metal2", Rect(x - STRAP // 2, y - END, x + STRAP // 2, bus.centre[1] + END))
+                stack(canvas, x, bus.centre[1])
+                if x > bus.x1:
+                    canvas.paint("metal4", Rect(bus.x1 - 300, bus.y0, x + 165, bus.y1))
+                elif x < bus.x0:
+                    canvas.paint("metal4", Rect(x - 165, bus.y0, bus.x0 + 300, bus.y1))
 
     def draw_summing(self):
         """Drop the OTA inputs straight onto the summing buses along the main array's top edge."""
@@ -808,16 +1001,14 @@ class IntegratorLayout:
             canvas.text(net, "metal2", Rect(x0, self.main_top + 200, x1, self.main_top + 500))
 
     def draw_corner(self, side):
-        """Draw MSUM beside the OTA, between the TOP and summing buses, with its own substrate tap."""
+        """Draw MSUM beside or under the OTA, between the TOP and summing buses, with its own tap."""
         canvas = self.canvas
         sign = 1 if side == "P" else -1
         nets = side_nets(side)
-        kind, finger, length, _ = self.sizes["MSUM"]
-        u = self.corner_u()
-        tap_y = self.main_top + 500
-        y = tap_y + 600 + finger // 2
-        mos = Mos(f"MSUM_{side}", kind, finger, length, 1, "top", "", "", "", x=sign * u, y=y,
-                  extra={"full_metal": True})
+        u = self.corner
+        tap_y = self.corner_tap_y
+        mos = self.corner_mos(sign)
+        y = mos.y
         canvas.note(f"Draw MSUM of side {side}")
         canvas.place(mos.instance())
         # Run the summing column down to its bus
@@ -845,15 +1036,6 @@ class IntegratorLayout:
         line = sign * self.line_x["VSS"][0]
         canvas.paint("metal1", Rect.span(sign * (u - 460), tap_y - 150, line + sign * 300, tap_y + 150))
         canvas.via1(line, tap_y)
-        self.corner_tap_y = tap_y
-
-    def corner_u(self):
-        """U of MSUM: near the main array's corner, its summing column beside a row of units."""
-        main = self.arrays[MAIN]
-        for u in range(self.main_right - 2200, self.main_right - 12000, -5):
-            if all(clear_of_lanes(main, sign * (u - COLUMN) - self.main_left) for sign in (1, -1)):
-                return u
-        raise LayoutError("no place for MSUM beside a row of the main array")
 
     def draw_side(self, side):
         """Run the side lines and join them to the OTA, the main array and the band."""
@@ -957,7 +1139,12 @@ class IntegratorLayout:
             stack(self.canvas, x, y + dy)
 
     def draw_band_arrays(self):
-        """Tap the resonator and CMFB arrays and drop their nets into the channel."""
+        """Tap the arrays of the band and drop their nets into the channel."""
+        if self.resonator:
+            self.draw_resonator()
+        self.draw_cmfb()
+
+    def draw_resonator(self):
         canvas = self.canvas
         canvas.note("Tap the resonator array")
         resonator = self.resonator
@@ -982,11 +1169,13 @@ class IntegratorLayout:
         stack(canvas, x, y)
         self.vss_drop(x, y)
 
+    def draw_cmfb(self):
+        canvas = self.canvas
         canvas.note("Tap the CMFB array at the lower ends of its buses")
         cmfb = self.cmfb
         # Keep the upright pads' metal3 clear of the lowest capm
         y = cmfb.box.y0 - BUS_TAP - 300
-        for net, pin in self.arrays[CMFB].pins().items():
+        for net, pin in cmfb.layout.pins().items():
             if net == "VSS":
                 continue
             rect = cmfb.rect(pin)
@@ -994,7 +1183,7 @@ class IntegratorLayout:
             canvas.paint("metal4", Rect(rect.x0, y - 165, rect.x1, rect.y0 + 300))
             stack(canvas, x, y, upright=True)
             self.channel.drop(net, x, y)
-        ring = cmfb.rect(self.arrays[CMFB].ring_row(0))
+        ring = cmfb.rect(cmfb.layout.ring_row(0))
         x = snap(ring.centre[0])
         canvas.paint("metal4", Rect(x - 500, y - 165, x + 500, ring.y0 + 300))
         stack(canvas, x, y, upright=True)
@@ -1013,7 +1202,8 @@ class IntegratorLayout:
 
     def draw_ports(self):
         canvas = self.canvas
-        index = {name: number + 1 for number, name in enumerate(PORT_ORDER)}
+        ports = PORTS[self.cell]
+        index = {name: number + 1 for number, name in enumerate(ports)}
         places = {}
         for net, rect in self.tracks.items():
             if net in index:
@@ -1029,14 +1219,14 @@ class IntegratorLayout:
             places[net] = ("metal2", Rect(x - width // 2, y, x + width // 2, y + 600))
         rect = self.ibias
         places["IBIAS"] = ("metal1", Rect(rect.x0, rect.y0, rect.x0 + 300, rect.y1))
-        missing = [name for name in PORT_ORDER if name not in places]
+        missing = [name for name in ports if name not in places]
         if missing:
             raise LayoutError(f"no place for the ports {', '.join(missing)}")
-        for name in PORT_ORDER:
+        for name in ports:
             layer, rect = places[name]
             canvas.label(name, layer, rect, index[name])
 
 
-def layout(sizes):
-    """Return the canvas of dsm_integrator1 for a sizes table."""
-    return IntegratorLayout(sizes).draw()
+def layout(sizes, cell):
+    """Return the canvas of the integrator CELL for a sizes table."""
+    return IntegratorLayout(sizes, cell).draw()

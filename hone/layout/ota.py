@@ -1,12 +1,13 @@
-"""Floorplan and routing of the folded-cascode OTA dsm_ota."""
+"""Floorplan and routing of the folded-cascode OTA."""
 
 from hone.layout import taps
 from hone.netlist import PORTS
 from hone.layout.canvas import Canvas, Rect, snap
 from hone.layout.mos import BAR, OUTER_GAP, STRIPE_HALF, Mos, finger_width, length_nm
 
-CELL = "dsm_ota"
-PORT_ORDER = PORTS[CELL]
+# Cells drawn by this floorplan, each from its own table of the sizes
+CELLS = ("dsm_ota", "dsm_ota2")
+CELL = CELLS[0]
 DEVICES = ("MNB", "MNP", "MNC", "MPB", "MPN", "MPCD", "MPCT", "MNCD", "MNCT", "MPT", "MP1", "MP2",
            "MN1", "MN2", "MNC1", "MNC2", "MPS1", "MPS2", "MPC1", "MPC2", "MPR", "MNRC", "MNR")
 KINDS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}
@@ -41,37 +42,37 @@ class LayoutError(RuntimeError):
     """Sizes that the layout can't draw."""
 
 
-def device_sizes(sizes):
-    """Return {name: (kind, finger width nm, length nm, fingers)} for the OTA's devices."""
+def device_sizes(sizes, cell=CELL):
+    """Return {name: (kind, finger width nm, length nm, fingers)} for the devices of the OTA CELL."""
     try:
-        table = sizes["dsm_ota"]["devices"]
+        table = sizes[cell]["devices"]
     except KeyError as error:
-        raise LayoutError(f"the sizes hold no table [dsm_ota.devices]: missing {error}") from error
+        raise LayoutError(f"the sizes hold no table [{cell}.devices]: missing {error}") from error
     missing = [name for name in DEVICES if name not in table]
     if missing:
-        raise LayoutError(f"sizes of dsm_ota: no device {', '.join(missing)}")
+        raise LayoutError(f"sizes of {cell}: no device {', '.join(missing)}")
     result = {}
     for name in DEVICES:
         device = table[name]
         try:
             kind, width, length, fingers = device["type"], device["w"], device["l"], device["nf"]
         except (KeyError, TypeError) as error:
-            raise LayoutError(f"sizes of dsm_ota: {name} needs type, w, l and nf") from error
+            raise LayoutError(f"sizes of {cell}: {name} needs type, w, l and nf") from error
         for key, value in (("w", width), ("l", length)):
             if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-                raise LayoutError(f"sizes of dsm_ota: {name} needs a positive number for {key}, not {value}")
+                raise LayoutError(f"sizes of {cell}: {name} needs a positive number for {key}, not {value}")
         if kind not in KINDS:
-            raise LayoutError(f"sizes of dsm_ota: {name} has type {kind}, not one of {', '.join(KINDS)}")
+            raise LayoutError(f"sizes of {cell}: {name} has type {kind}, not one of {', '.join(KINDS)}")
         if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-            raise LayoutError(f"sizes of dsm_ota: {name} needs a whole nf of at least 1, not {fingers}")
+            raise LayoutError(f"sizes of {cell}: {name} needs a whole nf of at least 1, not {fingers}")
         finger, drawn_length = finger_width(float(width), fingers), length_nm(float(length))
         if finger < 420:
-            raise LayoutError(f"sizes of dsm_ota: {name} has fingers of {finger / 1000:.3f} um, "
+            raise LayoutError(f"sizes of {cell}: {name} has fingers of {finger / 1000:.3f} um, "
                               f"below 0.42 um")
         if drawn_length < 150:
-            raise LayoutError(f"sizes of dsm_ota: {name} has l = {length} um, below 0.15 um")
+            raise LayoutError(f"sizes of {cell}: {name} has l = {length} um, below 0.15 um")
         if fingers > 1 and drawn_length < 260:
-            raise LayoutError(f"sizes of dsm_ota: {name} has l under 0.26 um with {fingers} fingers, "
+            raise LayoutError(f"sizes of {cell}: {name} has l under 0.26 um with {fingers} fingers, "
                               f"where the generator alternates the gate contacts; use nf = 1")
         result[name] = (KINDS[kind], finger, drawn_length, fingers)
     return result
@@ -104,10 +105,13 @@ def stack_rows(top_row, bottom_row, merged_nets):
 
 
 class OtaLayout:
-    """The layout of dsm_ota from one sizes table."""
+    """The layout of one OTA cell from its table of the sizes."""
 
-    def __init__(self, sizes):
-        self.sizes = device_sizes(sizes)
+    def __init__(self, sizes, cell=CELL):
+        if cell not in CELLS:
+            raise LayoutError(f"no OTA layout for cell {cell}")
+        self.cell = cell
+        self.sizes = device_sizes(sizes, cell)
         self.canvas = Canvas()
         self.devices = {}
         self.build_devices()
@@ -156,12 +160,12 @@ class OtaLayout:
 
     def build_pair(self):
         if self.sizes["MP1"] != self.sizes["MP2"]:
-            raise LayoutError("sizes of dsm_ota: the input pair MP1 and MP2 must have the same type, w, "
-                              "l and nf")
+            raise LayoutError(f"sizes of {self.cell}: the input pair MP1 and MP2 must have the same type, "
+                              "w, l and nf")
         kind, finger, length, nf = self.sizes["MP1"]
         if nf < 2:
-            raise LayoutError("sizes of dsm_ota: the input pair needs nf of at least 2, one finger for "
-                              "each half of its A B B A array")
+            raise LayoutError(f"sizes of {self.cell}: the input pair needs nf of at least 2, one finger "
+                              "for each half of its A B B A array")
         counts = split(nf)
         halves = {}
         for name, gate, net in (("MP1", "INP", "FOLDN"), ("MP2", "INN", "FOLDP")):
@@ -186,18 +190,16 @@ class OtaLayout:
         place_right_of(mpc2, GAP // 2)
         place_left_of(mpc1, -(GAP // 2))
         place_left_of(self.devices["MPB"], mps1.left - GAP)
-        place_right_of(self.devices["MPN"], mps2.right + GAP)
         place_right_of(self.devices["MPCD"], mpc2.right + GAP)
         place_right_of(self.devices["MPCT"], self.devices["MPCD"].right + RISER_GAP)
-        # Put MPR under MPN, and run VBP down to its gate between MPS2 and MPN
+        # Put MPN past the end of both PMOS rows and MPR under it, and run VBP down to the MPR gate
+        # in the gap, clear of the lower row, which outgrows MPS2 at low cascode currents
         mpr = self.devices["MPR"]
-        place_right_of(mpr, self.devices["MPN"].left)
-        self.riser_vbp = snap((mps2.right + self.devices["MPN"].left) // 2)
         lower_right = max(device.right for device in self.pmos_bottom if device is not mpr)
-        if lower_right + GAP > mpr.left:
-            raise LayoutError(f"sizes of dsm_ota: the lower PMOS row ends at {lower_right / 1000:.2f} um, "
-                              f"under the VBP riser to MPR at {self.riser_vbp / 1000:.2f} um; MPS1 and "
-                              f"MPS2 must be wider than MPC1, MPC2, MPCD and MPCT together")
+        edge = max(mps2.right, lower_right)
+        place_right_of(self.devices["MPN"], edge + GAP)
+        place_right_of(mpr, self.devices["MPN"].left)
+        self.riser_vbp = snap(edge + GAP // 2)
 
         mnc1, mnc2, mncd = self.devices["MNC1"], self.devices["MNC2"], self.devices["MNCD"]
         mn1, mn2, mnct = self.devices["MN1"], self.devices["MN2"], self.devices["MNCT"]
@@ -704,7 +706,7 @@ class OtaLayout:
     def draw_ports(self):
         canvas = self.canvas
         left, right = self.edges
-        index = {name: number + 1 for number, name in enumerate(PORT_ORDER)}
+        index = {name: number + 1 for number, name in enumerate(PORTS[self.cell])}
 
         def label(name, layer, rect):
             canvas.label(name, layer, rect, index[name])
@@ -746,6 +748,6 @@ def guard_ring(canvas, outer):
     taps.ring(canvas, "p", outer)
 
 
-def layout(sizes):
-    """Return the canvas of dsm_ota for a sizes table."""
-    return OtaLayout(sizes).draw()
+def layout(sizes, cell=CELL):
+    """Return the canvas of the OTA CELL for a sizes table."""
+    return OtaLayout(sizes, cell).draw()

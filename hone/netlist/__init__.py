@@ -7,12 +7,19 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("dsm_ota", "dsm_integrator1")
+CELLS = ("dsm_ota", "dsm_ota2", "dsm_integrator1", "dsm_integrator2")
+# Draw dsm_ota2 from the OTA template with its own sizes
+TEMPLATE = {"dsm_ota": "dsm_ota", "dsm_ota2": "dsm_ota", "dsm_integrator1": "dsm_integrator1",
+            "dsm_integrator2": "dsm_integrator2"}
+OTA_PORTS = ("INP", "INN", "OUTP", "OUTN", "CMFB", "REPLICA", "IBIAS", "VDDA", "VSS")
 PORTS = {
-    "dsm_ota": ("INP", "INN", "OUTP", "OUTN", "CMFB", "REPLICA", "IBIAS", "VDDA", "VSS"),
+    "dsm_ota": OTA_PORTS,
+    "dsm_ota2": OTA_PORTS,
     "dsm_integrator1": ("INP", "INN", "OUTP", "OUTN", "X2P", "X2N", "VREFP", "VREFN", "VCM", "VCMI", "IBIAS",
                         "P1", "P1_B", "P1E", "P2", "P2_B", "P2E", "P2D", "P2D_B", "P2DB", "P2DB_B", "P1Z",
                         "P1Z_B", "VDDA", "VSS"),
+    "dsm_integrator2": ("INP", "INN", "OUTP", "OUTN", "VREFP", "VREFN", "VCM", "VCMI", "IBIAS", "P1", "P1_B",
+                        "P1E", "P2", "P2_B", "P2E", "P2D", "P2D_B", "P2DB", "P2DB_B", "VDDA", "VSS"),
 }
 # Side of the square cap_mim_m3_1 unit, about 53 fF
 MIM_UNIT_UM = 5.0
@@ -58,9 +65,9 @@ def render(cell, sizes):
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     environment.globals["instance"] = instance
     environment.globals["unit_um"] = MIM_UNIT_UM
-    template = environment.get_template(f"{cell}.spice.j2")
+    template = environment.get_template(f"{TEMPLATE[cell]}.spice.j2")
     try:
-        return template.render(**sizes[cell])
+        return template.render(cell=cell, **sizes[cell])
     except jinja2.UndefinedError as error:
         raise NetlistError(f"sizes of {cell}: {error}") from error
 

@@ -21,57 +21,85 @@ def add_command(subparsers):
     command.set_defaults(run=run_command)
 
 
-def run_command(arguments):
-    design = spec.load_design(arguments.design)
-    limits = spec.load_limits(arguments.limits)
-    corners = {corner.name: corner for corner in spec.corners(design, limits)}
-    try:
-        budget = ota.budget_from_rows(arguments.rows)
-        tables = ota.load_tables(arguments.devices, corners)
-        print(f"hone size: dsm_ota, tail {budget.tail_current_a * 1e6:.0f} uA, loop UGF "
-              f"{budget.ugf_hz / 1e6:.0f} MHz x {budget.ugf_guard}, swing {budget.swing_v} V x "
-              f"{budget.swing_guard}")
-        sizes = ota.size(design, tables, budget)
-        print("hone size: trimming the cascode bias at tt")
-        sizes.predicted.update(ota.trim_bias(sizes, corners["tt"], tables, Path(arguments.runs)))
-        sizes.predicted.update(ota.predict(sizes, tables, budget, design, corners, Path(arguments.runs)))
-        integrator = capacitors.size(capacitors.load_loop(arguments.loop))
-        figures = integrator.figures
-        print(f"hone size: dsm_integrator1, CS1 {figures['cs1_ff']:.1f} fF against the kT/C minimum of "
-              f"{figures['cs1_ktc_min_ff']:.1f} fF, switches at {switches.SIZING_CORNER}")
-        switch_sizes = switches.size(design, integrator, corners, Path(arguments.runs) / "dsm_integrator1")
-    except (ota.SizingError, TableError, SimulationError, ValueError) as error:
-        print(f"hone: error: {error}", file=sys.stderr)
-        return 1
+def size_ota(cell, budget, design, tables, corners, runs):
+    """Size one OTA from its budget, trim its cascode bias and predict its figures."""
+    print(f"hone size: {cell}, tail {budget.tail_current_a * 1e6:.0f} uA, loop UGF "
+          f"{budget.ugf_hz / 1e6:.0f} MHz x {budget.ugf_guard}, swing {budget.swing_v} V x "
+          f"{budget.swing_guard}, feedback factor {budget.feedback_factor}, load {budget.load_f * 1e12:.2f} pF")
+    sizes = ota.size(design, tables, budget)
+    print(f"hone size: trimming the cascode bias of {cell} at tt")
+    sizes.predicted.update(ota.trim_bias(sizes, corners["tt"], tables, runs / cell))
+    sizes.predicted.update(ota.predict(sizes, tables, budget, design, corners, runs / cell))
     for name, device in sizes.devices.items():
         print(f"  {name:<5} {device['type']:<10} W {device['w']:8.2f} um  L {device['l']:.2f} um  "
               f"nf {device['nf']}")
     for name, value in sizes.predicted.items():
         print(f"  predicted {name} = {value:.4g}")
-    units = integrator.units
-    print(f"  CS1 {units['CS1']} units, CI1 {units['CI1']} units, CC {units['CC']} units, CR {units['CR']} "
-          f"units, CG {integrator.cg_side_um:.2f} um square, noise share {figures['noise_share']:.3f}")
+    return sizes
+
+
+def print_switches(switch_sizes):
     for name, device in switch_sizes.devices.items():
         print(f"  {name:<7} {device['type']:<10} W {device['w']:8.2f} um  L {device['l']:.2f} um  "
               f"nf {device['nf']}")
     print("\n".join(switches.summary(switch_sizes)))
-    budget_table = ["[dsm_integrator1.budget]", *capacitors.budget_lines(integrator),
-                    *switches.budget_lines(switch_sizes)]
-    source = f"{arguments.design}, {arguments.rows}, {arguments.devices} and {arguments.loop}"
 
-    # Predict settling from a transient of the largest step, with the charge kick and slewing
-    runs = Path(arguments.runs) / "settle"
-    draft = runs / "sizes.toml"
-    tables = (capacitors.capacitor_lines(integrator), switches.device_lines(switch_sizes), budget_table)
-    ota.write(draft, sizes, source, tables)
-    print(f"hone size: settle bench on the schematic at {', '.join(settling.CORNERS)}")
+
+def run_command(arguments):
+    design = spec.load_design(arguments.design)
+    limits = spec.load_limits(arguments.limits)
+    corners = {corner.name: corner for corner in spec.corners(design, limits)}
+    runs = Path(arguments.runs)
     try:
-        predicted = settling.predict(draft.read_text(), corners, runs)
+        tables = ota.load_tables(arguments.devices, corners)
+        first_ota = size_ota("dsm_ota", ota.budget_from_rows(arguments.rows), design, tables, corners, runs)
+        second_ota = size_ota("dsm_ota2", ota.budget_from_rows(arguments.rows, "ota2", **ota.SECOND), design,
+                              tables, corners, runs)
+        loop = capacitors.load_loop(arguments.loop)
+        first = capacitors.size(loop)
+        figures = first.figures
+        print(f"hone size: dsm_integrator1, CS1 {figures['cs1_ff']:.1f} fF against the kT/C minimum of "
+              f"{figures['cs1_ktc_min_ff']:.1f} fF, switches at {switches.SIZING_CORNER}")
+        first_switches = switches.size(design, first, corners, runs / "dsm_integrator1")
+        second = capacitors.size_second(loop)
+        print(f"hone size: dsm_integrator2, a2 {second.figures['a2_drawn']:.4g} and a2*b "
+              f"{second.figures['a2_b_drawn']:.4g} from whole units, switches at {switches.SIZING_CORNER}")
+        second_switches = switches.size(design, second, corners, runs / "dsm_integrator2",
+                                        cell=switches.SECOND)
+    except (ota.SizingError, TableError, SimulationError, ValueError) as error:
+        print(f"hone: error: {error}", file=sys.stderr)
+        return 1
+    units = first.units
+    print(f"  CS1 {units['CS1']} units, CI1 {units['CI1']} units, CC {units['CC']} units, CR {units['CR']} "
+          f"units, CG {first.cg_side_um:.2f} um square, noise share {figures['noise_share']:.3f}")
+    print_switches(first_switches)
+    units = second.units
+    print(f"  CS2 {units['CS2']} units, CB {units['CB']} units, CI2 {units['CI2']} units, CC {units['CC']} "
+          f"units, CR {units['CR']} units")
+    print_switches(second_switches)
+    budgets = {"1": ["[dsm_integrator1.budget]", *capacitors.budget_lines(first),
+                     *switches.budget_lines(first_switches)],
+               "2": ["[dsm_integrator2.budget]", *capacitors.budget_lines(second),
+                     *switches.budget_lines(second_switches)]}
+    source = f"{arguments.design}, {arguments.rows}, {arguments.devices} and {arguments.loop}"
+    tables = (ota.lines("dsm_ota", first_ota), ota.lines("dsm_ota2", second_ota),
+              capacitors.capacitor_lines(first), switches.device_lines(first_switches), budgets["1"],
+              capacitors.capacitor_lines(second, switches.SECOND),
+              switches.device_lines(second_switches, switches.SECOND), budgets["2"])
+
+    # Predict settling from a transient of each largest step, with the charge kick and slewing
+    settle_runs = runs / "settle"
+    draft = settle_runs / "sizes.toml"
+    ota.write(draft, source, tables)
+    print(f"hone size: settle bench on the schematics at {', '.join(settling.CORNERS)}")
+    try:
+        predicted = settling.predict(draft.read_text(), corners, settle_runs)
     except (ota.SizingError, SimulationError) as error:
         print(f"hone: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(settling.summary(predicted)))
-    budget_table.append(settling.budget_line(predicted))
-    ota.write(arguments.out, sizes, source, tables)
+    for number, table in budgets.items():
+        table.append(settling.budget_line(predicted, number))
+    ota.write(arguments.out, source, tables)
     print(f"hone size: wrote {arguments.out}")
     return 0

@@ -1,4 +1,4 @@
-"""Capacitors of the first integrator."""
+"""Capacitors of the integrators."""
 
 import json
 import math
@@ -35,12 +35,12 @@ MIM_PARAMETERS = {"camimc": "r+c/res_typical__cap_typical__lin.spice",
 
 @dataclass
 class Capacitors:
-    """Unit counts of CS1, CI1, CC and CR, the side of CG, and the figures of the noise budget."""
+    """Unit counts of an integrator's capacitors, the side of CG where it has one, and its budget figures."""
 
     units: dict
     unit_f: float
-    cg_side_um: float
-    cg_f: float
+    cg_side_um: float | None = None
+    cg_f: float | None = None
     figures: dict = field(default_factory=dict)
 
     def farads(self, name):
@@ -66,16 +66,17 @@ def load_loop(path):
     try:
         loop = json.loads(path.read_text())
         first = loop["capacitors"]["integrator1"]
+        second = loop["capacitors"]["integrator2"]
         coefficients = {name: float(loop["coefficients"][name]) for name in ("a1", "a2", "b", "g")}
         values = dict(coefficients=coefficients,
                       osr=int(loop["osr"]), full_scale_v=float(loop["full_scale_v"]),
                       unit_f=float(loop["capacitors"]["unit_f"]), cs1=first["CS1"], ci1=first["CI1"],
-                      cg_f=float(first["CG_f"]))
+                      cg_f=float(first["CG_f"]), cs2=second["CS2"], cb=second["CB"], ci2=second["CI2"])
     except FileNotFoundError:
         raise SizingError(f"{path}: no such loop file, run `make loop`") from None
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise SizingError(f"{path}: not a loop file of hone loop ({type(error).__name__}: {error})") from None
-    for name in ("cs1", "ci1"):
+    for name in ("cs1", "ci1", "cs2", "cb", "ci2"):
         if isinstance(values[name], bool) or not isinstance(values[name], int) or values[name] <= 0:
             raise SizingError(f"{path}: {name.upper()} must be a positive unit count, not {values[name]!r}")
     return values
@@ -211,6 +212,28 @@ def size(loop, cc_units=CC_UNITS, cr_units=CR_UNITS, coefficients=None):
     return Capacitors(units, unit, side, loop["cg_f"], figures)
 
 
+def size_second(loop, cc_units=CC_UNITS, cr_units=CR_UNITS, tolerance=1e-3):
+    """Take CS2, CB and CI2 of the loop and check them against its a2 and a2*b; CC and CR as in integrator 1.
+
+    The loop file's coefficients are those of its whole units, so the ratios match to rounding.
+    Integrator 2's sampling noise reaches the input divided by integrator 1's gain, so kT/C sets no
+    floor here.
+    """
+    for name, units in (("CC", cc_units), ("CR", cr_units)):
+        if isinstance(units, bool) or not isinstance(units, int) or units <= 0:
+            raise SizingError(f"{name} must be a positive unit count, not {units!r}")
+    coefficients = loop["coefficients"]
+    cs2, cb, ci2 = loop["cs2"], loop["cb"], loop["ci2"]
+    figures = {"a2": coefficients["a2"], "a2_drawn": cs2 / ci2,
+               "a2_b": coefficients["a2"] * coefficients["b"], "a2_b_drawn": cb / ci2}
+    for name in ("a2", "a2_b"):
+        if abs(figures[f"{name}_drawn"] / figures[name] - 1) > tolerance:
+            raise SizingError(f"CS2, CB and CI2 of {cs2}, {cb} and {ci2} units give {name} = "
+                              f"{figures[name + '_drawn']:.4g}, not the loop's {figures[name]:.4g}")
+    units = {"CS2": cs2, "CB": cb, "CI2": ci2, "CC": cc_units, "CR": cr_units}
+    return Capacitors(units, loop["unit_f"], figures=figures)
+
+
 def toml_value(value):
     """A figure as a TOML value."""
     if isinstance(value, bool):
@@ -220,14 +243,15 @@ def toml_value(value):
     return f"{value:.6g}"
 
 
-def capacitor_lines(capacitors):
-    """The [dsm_integrator1.capacitors] table."""
-    lines = ["[dsm_integrator1.capacitors]"]
+def capacitor_lines(capacitors, cell="dsm_integrator1"):
+    """The [CELL.capacitors] table."""
+    lines = [f"[{cell}.capacitors]"]
     lines += [f"{name} = {{ units = {units} }}" for name, units in capacitors.units.items()]
-    lines.append(f"CG = {{ w = {capacitors.cg_side_um:.2f}, l = {capacitors.cg_side_um:.2f} }}")
+    if capacitors.cg_side_um is not None:
+        lines.append(f"CG = {{ w = {capacitors.cg_side_um:.2f}, l = {capacitors.cg_side_um:.2f} }}")
     return lines
 
 
 def budget_lines(capacitors):
-    """The noise figures of the [dsm_integrator1.budget] table."""
+    """The capacitor figures of an integrator's budget table."""
     return [f"{name} = {toml_value(value)}" for name, value in capacitors.figures.items()]

@@ -17,8 +17,7 @@ GRID_UM = 0.01
 CASCODE_SHARE_V = 0.025
 COLD_MARGIN_V = 0.05
 BIAS_MARGIN_V = 0.06
-REPLICA_CURRENT_A = 15e-6
-ROWS = ("ota_gain", "ota_loop_ugf", "ota_phase_margin", "ota_swing", "ota_current")
+ROWS = ("gain", "loop_ugf", "phase_margin", "swing", "current")
 
 
 class SizingError(RuntimeError):
@@ -45,6 +44,19 @@ class Budget:
     window_s: float = 18e-9
     settling_error: float = 0.0005
     slewed_step_v: float = 0.37  # per side, three times the largest final step of integrator 1
+    replica_current_a: float = 15e-6
+
+
+# What the second integrator asks of dsm_ota2, beside its rows. Within its 250 uA line, a tail of 120 uA
+# with cascode branches of 0.8 times half the tail and half the replica current gave 9 % more loop UGF at
+# ss_hot than 110 uA with equal branches, at less current. Its feedback factor is
+# CI2/(CI2 + CS2 + CB + input and wiring), 318/(318 + 159 + 53 + 130) fF. Its load is CI2 in series with
+# the rest, 165 fF, with CC of 106 fF nearly whole behind the CMFB gate and about 90 fF of wiring, 0.36 pF
+# in all. Its largest final step is 0.185 V a side, a2 times x1 at its peak plus a2*b times full scale,
+# and it slews three times that. Its input pair sits near weak inversion, where width buys little gm, so
+# its UGF guard is 1.1.
+SECOND = dict(tail_current_a=120e-6, cascode_ratio=0.8, load_f=0.36e-12, feedback_factor=0.48,
+              slewed_step_v=0.55, replica_current_a=7.5e-6, ugf_guard=1.1)
 
 
 @dataclass
@@ -56,19 +68,19 @@ class Sizes:
     predicted: dict = field(default_factory=dict)
 
 
-def budget_from_rows(config_path, **changes):
-    """Read the OTA rows of the project's signoff configuration into a budget."""
+def budget_from_rows(config_path, prefix="ota", **changes):
+    """Read the rows PREFIX_gain and the others of the project's signoff configuration into a budget."""
     path = Path(config_path)
     try:
         rows = {row.get("name"): row for row in tomllib.loads(path.read_text()).get("spec", [])}
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from error
-    missing = [name for name in ROWS if name not in rows]
+    missing = [f"{prefix}_{name}" for name in ROWS if f"{prefix}_{name}" not in rows]
     if missing:
         raise SizingError(f"{path}: no [[spec]] rows {', '.join(missing)}")
     try:
-        values = dict(ugf_hz=rows["ota_loop_ugf"]["min"] * 1e6, swing_v=rows["ota_swing"]["min"],
-                      current_a=rows["ota_current"]["max"] * 1e-6)
+        values = dict(ugf_hz=rows[f"{prefix}_loop_ugf"]["min"] * 1e6, swing_v=rows[f"{prefix}_swing"]["min"],
+                      current_a=rows[f"{prefix}_current"]["max"] * 1e-6)
     except KeyError as error:
         raise SizingError(f"{path}: an OTA row has no {error}") from error
     values.update(changes)
@@ -145,8 +157,14 @@ def size(design, tables, budget, worst="ss_hot", cold="ss_cold"):
         length = LENGTHS["source" if role == "nmos_source" else role]
         density[role] = vgs_for_vdsat(table, length, vdsat).id_per_um
 
-    # Size the input pair for the loop UGF at the worst corner, with the guard
-    gm_needed = budget.ugf_hz * budget.ugf_guard * 2 * math.pi * budget.load_f / budget.feedback_factor
+    # Size the input pair for the loop UGF at the worst corner, with the guard, into the load and the
+    # drain capacitance of the output cascodes
+    output_capacitance = (nfet.at_id_per_um(LENGTHS["nmos_cascode"], density["nmos_cascode"]).cdd_per_um
+                          * cascode / density["nmos_cascode"]
+                          + pfet.at_id_per_um(LENGTHS["pmos_cascode"], density["pmos_cascode"]).cdd_per_um
+                          * cascode / density["pmos_cascode"])
+    gm_needed = (budget.ugf_hz * budget.ugf_guard * 2 * math.pi * (budget.load_f + output_capacitance)
+                 / budget.feedback_factor)
     input_length = LENGTHS["input"]
     low, high = pfet.gm_id_range(input_length)
     gm_id_needed = gm_needed / (tail / 2)
@@ -186,7 +204,7 @@ def size(design, tables, budget, worst="ss_hot", cold="ss_cold"):
         devices[f"MPC{side}"] = _device("pfet", widths["MPC"], LENGTHS["pmos_cascode"])
     # Feed the replica from whole fingers of the tail, so its mirror matches the PMOS sources
     source_finger = devices["MPT"]["w"] / devices["MPT"]["nf"] * density["source"]
-    replica = max(1, round(REPLICA_CURRENT_A / source_finger)) * source_finger
+    replica = max(1, round(budget.replica_current_a / source_finger)) * source_finger
     devices["MPR"] = _device("pfet", replica / density["source"], LENGTHS["source"])
     devices["MNRC"] = _device("nfet", replica / density["nmos_cascode"], LENGTHS["nmos_cascode"])
     devices["MNR"] = _device("nfet", replica / density["nmos_source"], LENGTHS["source"])
@@ -314,17 +332,17 @@ def trim_bias(sizes, corner, tables, folder, steps=14):
     return results
 
 
-def read(path):
-    """Read the dsm_ota part of a sizes file."""
+def read(path, cell="dsm_ota"):
+    """Read one OTA's part of a sizes file."""
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())["dsm_ota"]
+        table = tomllib.loads(path.read_text())[cell]
         return Sizes(dict(table["devices"]), {name: table[name] for name in
                                                 ("tail_ua", "cascode_ua", "bottom_ua", "bias_ua",
                                                  "replica_ua")},
                      dict(table.get("predicted", {})))
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise SizingError(f"{path}: no dsm_ota sizes ({error})") from error
+        raise SizingError(f"{path}: no {cell} sizes ({error})") from error
 
 
 def load_tables(folder, corners):
@@ -332,22 +350,26 @@ def load_tables(folder, corners):
             for corner in corners}
 
 
-def write(path, sizes, source, tables=()):
-    """Write the sizes file that hone netlist and hone layout read, with the lines of other cells' tables."""
-    lines = [
+def lines(cell, sizes):
+    """The tables of one OTA in the sizes file."""
+    result = [f"[{cell}]"]
+    result += [f"{name} = {value:.6g}" for name, value in sizes.currents.items()]
+    result += ["", f"[{cell}.devices]"]
+    for name, device in sizes.devices.items():
+        result.append(f'{name} = {{ type = "{device["type"]}", w = {device["w"]:.2f}, '
+                      f'l = {device["l"]:.2f}, nf = {device["nf"]} }}')
+    result += ["", "# Figures predicted from the gm/Id tables, for the record", f"[{cell}.predicted]"]
+    result += [f"{name} = {value:.6g}" for name, value in sizes.predicted.items()]
+    return result
+
+
+def write(path, source, tables=()):
+    """Write the sizes file that hone netlist and hone layout read, one table of lines after another."""
+    text = [
         "# Sizes of the modulator cells.",
         f"# Generated by `hone size` from {source}; rerun it rather than editing this file.",
-        "",
-        "[dsm_ota]",
     ]
-    lines += [f"{name} = {value:.6g}" for name, value in sizes.currents.items()]
-    lines += ["", "[dsm_ota.devices]"]
-    for name, device in sizes.devices.items():
-        lines.append(f'{name} = {{ type = "{device["type"]}", w = {device["w"]:.2f}, '
-                     f'l = {device["l"]:.2f}, nf = {device["nf"]} }}')
-    lines += ["", "# Figures predicted from the gm/Id tables, for the record", "[dsm_ota.predicted]"]
-    lines += [f"{name} = {value:.6g}" for name, value in sizes.predicted.items()]
     for table in tables:
-        lines += ["", *table]
+        text += ["", *table]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    Path(path).write_text("\n".join(text) + "\n")

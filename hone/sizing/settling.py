@@ -1,4 +1,4 @@
-"""Settling of the first integrator from its bench."""
+"""Settling of both integrators from their bench."""
 
 import math
 import tomllib
@@ -10,7 +10,11 @@ from hone.sizing.ota import SizingError
 # Hold the sizing to half the settling row, the guard band that extraction eats into
 BUDGET_PCT = 0.05
 CORNERS = ("ss_hot", "tt", "ff_cold", "ss_cold")
-FIGURES = ("error1_pct", "common_mode_mv", "summing_mv", "step_v")
+CELLS = ("dsm_ota", "dsm_ota2", "dsm_integrator1", "dsm_integrator2")
+INTEGRATORS = ("1", "2")
+FIGURES = ("error_pct", *(f"{name}{number}_{unit}" for number in INTEGRATORS
+                          for name, unit in (("error", "pct"), ("common_mode", "mv"), ("summing", "mv"),
+                                             ("step", "v"))))
 
 
 def figures(values, where):
@@ -27,13 +31,13 @@ def figures(values, where):
 
 
 def predict(sizes_text, corners, folder, names=CORNERS):
-    """Run the settle bench on the schematic of the sizes at each named corner, one run at a time."""
+    """Run the settle bench on the schematics of the sizes at each named corner, one run at a time."""
     folder = Path(folder)
     sizes = tomllib.loads(sizes_text)
     netlist_folder = folder / "netlist"
     netlist_folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for cell in ("dsm_ota", "dsm_integrator1"):
+    for cell in CELLS:
         path = netlist_folder / f"{cell}.spice"
         path.write_text(netlist.render(cell, sizes))
         paths.append(path)
@@ -46,16 +50,17 @@ def predict(sizes_text, corners, folder, names=CORNERS):
 
 
 def summary(results):
-    """One line for each corner, with the budget beside the predicted error."""
-    return [f"  settling at {name:<8} error {found['error1_pct']:.4f} % against the budget of {BUDGET_PCT} %, "
-            f"output common mode {found['common_mode_mv']:.1f} mV off VCM, summing nodes "
-            f"{found['summing_mv']:.1f} mV off VCMI" for name, found in results.items()]
+    """Lines for each corner and integrator, with the budget beside the predicted error."""
+    return [f"  integrator {number} at {name:<8} error {found[f'error{number}_pct']:.4f} % against the "
+            f"budget of {BUDGET_PCT} %, output common mode {found[f'common_mode{number}_mv']:.1f} mV off VCM, "
+            f"summing nodes {found[f'summing{number}_mv']:.1f} mV off VCMI"
+            for name, found in results.items() for number in INTEGRATORS]
 
 
-def budget_line(results):
-    """The settling entry of the [dsm_integrator1.budget] table."""
+def budget_line(results, number):
+    """The settling entry of integrator NUMBER's budget table."""
     entries = [f"budget_pct = {BUDGET_PCT}"]
     for name, found in results.items():
-        entries += [f"error_{name}_pct = {found['error1_pct']:.4g}",
-                    f"common_mode_{name}_mv = {found['common_mode_mv']:.4g}"]
+        entries += [f"error_{name}_pct = {found[f'error{number}_pct']:.4g}",
+                    f"common_mode_{name}_mv = {found[f'common_mode{number}_mv']:.4g}"]
     return f"settling = {{ {', '.join(entries)} }}"

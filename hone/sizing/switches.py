@@ -1,4 +1,4 @@
-"""Switches of the first integrator."""
+"""Switches of the integrators."""
 
 import math
 from dataclasses import dataclass
@@ -27,6 +27,10 @@ CMFB_GATE_V = (0.5, 0.7)
 SETTLING_S = 2e-9
 # Keep the P2 path at 1 kOhm: the settle bench gave 0.083 % at ss_hot with 2 kOhm and 0.010 % with 1 kOhm
 CHARGE_RESISTANCE_OHM = 1e3
+# Allow integrator 2 twice that: CS2 and CB hold half the capacitance of CS1, so the time constant is the same
+SECOND_CHARGE_RESISTANCE_OHM = 2e3
+FIRST = "dsm_integrator1"
+SECOND = "dsm_integrator2"
 SIZING_CORNER = "ss_hot"
 READING_CORNER = "ss_cold"
 
@@ -94,31 +98,61 @@ def span(low, high, step=LEVEL_STEP_V):
     return tuple(round(low + (high - low) * number / count, 4) for number in range(count + 1))
 
 
-def switches(design):
-    """The switches of one side of dsm_integrator1 at their node levels."""
+def check_cell(cell):
+    if cell not in (FIRST, SECOND):
+        raise SizingError(f"no switches for cell {cell}")
+
+
+def switches(design, cell=FIRST):
+    """The switches of one side of an integrator at their node levels.
+
+    Integrator 2 samples integrator 1's output, which stays within the input's swing, returns CS2 to
+    VCM in P2 and rests CB at VCM in P1.
+    """
+    check_cell(cell)
     vcm = design.vcm_v
     gate = span(*CMFB_GATE_V)
-    return (Switch("MIN", "gate", span(vcm - INPUT_SWING_V, vcm + INPUT_SWING_V)),
-            Switch("MTOP", "nfet", (design.vcmi_v,)),
-            Switch("MSUM", "nfet", (design.vcmi_v,)),
-            Switch("MREFP", "pfet", (design.vrefp_v,)),
-            Switch("MREFN", "nfet", (design.vrefn_v,)),
-            Switch("MGX", "gate", span(vcm - INTEGRATOR2_SWING_V, vcm + INTEGRATOR2_SWING_V)),
-            Switch("MGV", "gate", (vcm,)),
-            Switch("MCOUT", "gate", span(vcm - OUTPUT_SWING_V, vcm + OUTPUT_SWING_V)),
+    sampled = Switch("MIN", "gate", span(vcm - INPUT_SWING_V, vcm + INPUT_SWING_V))
+    shared = (Switch("MTOP", "nfet", (design.vcmi_v,)),
+              Switch("MSUM", "nfet", (design.vcmi_v,)),
+              Switch("MREFP", "pfet", (design.vrefp_v,)),
+              Switch("MREFN", "nfet", (design.vrefn_v,)))
+    cmfb = (Switch("MCOUT", "gate", span(vcm - OUTPUT_SWING_V, vcm + OUTPUT_SWING_V)),
             Switch("MCVCM", "gate", (vcm,)),
             Switch("MCGATE", "gate", gate),
             Switch("MCREP", "gate", gate))
+    if cell == FIRST:
+        return (sampled, *shared,
+                Switch("MGX", "gate", span(vcm - INTEGRATOR2_SWING_V, vcm + INTEGRATOR2_SWING_V)),
+                Switch("MGV", "gate", (vcm,)), *cmfb)
+    return (sampled, Switch("MBV", "gate", (vcm,)), Switch("MDV", "gate", (vcm,)), *shared, *cmfb)
 
 
-def routes():
-    """The budgets: sampling on P1, the reference charge on P2, CG's switches alone and CR's in pairs."""
+def routes(cell=FIRST):
+    """The budgets: sampling on P1, the charge on P2, CG's switches alone and CR's in pairs.
+
+    In integrator 2 the top-plate switch carries the charge of CS2 and CB together, and the P2 path
+    returns CS2 to VCM while CB takes its reference.
+    """
+    check_cell(cell)
+    cmfb = (Route("cmfb_sample", (("MCOUT",), ("MCGATE",)), "CR", SETTLING_S),
+            Route("cmfb_refresh", (("MCVCM",), ("MCREP",)), "CR", SETTLING_S))
+    if cell == SECOND:
+        return (Route("sampling", (("MIN", "MDV"), ("MTOP",)), "CS2+CB", SETTLING_S),
+                Route("charge", (("MBV", "MREFP", "MREFN"), ("MSUM",)), None, SECOND_CHARGE_RESISTANCE_OHM),
+                *cmfb)
     return (Route("sampling", (("MIN",), ("MTOP",)), "CS1", SETTLING_S),
             Route("charge", (("MREFP", "MREFN"), ("MSUM",)), None, CHARGE_RESISTANCE_OHM),
             Route("cg_sample", (("MGX",),), "CG", SETTLING_S),
             Route("cg_reset", (("MGV",),), "CG", SETTLING_S),
-            Route("cmfb_sample", (("MCOUT",), ("MCGATE",)), "CR", SETTLING_S),
-            Route("cmfb_refresh", (("MCVCM",), ("MCREP",)), "CR", SETTLING_S))
+            *cmfb)
+
+
+def capacitances(capacitors, cell=FIRST):
+    """The capacitors that the routes of CELL charge, in farads."""
+    if cell == SECOND:
+        return {"CS2+CB": capacitors.farads("CS2") + capacitors.farads("CB"), "CR": capacitors.farads("CR")}
+    return {name: capacitors.farads(name) for name in ("CS1", "CG", "CR")}
 
 
 def switch_limits(route_table, capacitances):
@@ -148,7 +182,7 @@ def deck(table, widths, corner):
             control += [f"let {figure} = {DRAIN_SOURCE_V:g} / (-i(v{drain}))",
                         f'echo "{figure} = $&{figure}"']
     control += [".endc", ".end"]
-    return f"* switches of dsm_integrator1\n{ngspice.header(corner)}" + "\n".join(lines + control) + "\n"
+    return f"* switches of an integrator\n{ngspice.header(corner)}" + "\n".join(lines + control) + "\n"
 
 
 def worst(readings):
@@ -210,15 +244,15 @@ def bisect(limits, reading, steps=STEPS, narrowest=NARROWEST_UM, widest=WIDEST_U
     return chosen
 
 
-def size(design, capacitors, corners, folder, steps=STEPS):
-    """Size every switch at ss_hot for its budget, then read the chosen switches at ss_cold.
+def size(design, capacitors, corners, folder, steps=STEPS, cell=FIRST):
+    """Size every switch of CELL at ss_hot for its budget, then read the chosen switches at ss_cold.
 
     A switch that misses its limit at ss_cold keeps its size and is flagged.
     """
-    table = switches(design)
-    route_table = routes()
-    capacitances = {name: capacitors.farads(name) for name in ("CS1", "CG", "CR")}
-    limits = switch_limits(route_table, capacitances)
+    table = switches(design, cell)
+    route_table = routes(cell)
+    charged = capacitances(capacitors, cell)
+    limits = switch_limits(route_table, charged)
     folder = Path(folder)
     for name in (SIZING_CORNER, READING_CORNER):
         if name not in corners:
@@ -240,7 +274,7 @@ def size(design, capacitors, corners, folder, steps=STEPS):
             figures[f"ron_{name}_ohm"] = ohms
             figures[f"level_{name}_v"] = level
             if route.capacitor:
-                figures[f"rc_{name}_ns"] = ohms * capacitances[route.capacitor] * 1e9
+                figures[f"rc_{name}_ns"] = ohms * charged[route.capacitor] * 1e9
         figures["misses_ss_cold"] = readings["ss_cold"][switch.name][0] > limits[switch.name]
         switch_figures[switch.name] = figures
 
@@ -251,19 +285,19 @@ def size(design, capacitors, corners, folder, steps=STEPS):
             ohms = route.resistance({key: value[0] for key, value in readings[name].items()})
             figures[f"r_{name}_ohm"] = ohms
             if route.capacitor:
-                figures[f"rc_{name}_ns"] = ohms * capacitances[route.capacitor] * 1e9
+                figures[f"rc_{name}_ns"] = ohms * charged[route.capacitor] * 1e9
         if route.capacitor:
             figures["limit_ns"] = route.limit * 1e9
         else:
             figures["limit_ohm"] = route.limit
-        figures["misses_ss_cold"] = figures["r_ss_cold_ohm"] > route.resistance_limit(capacitances)
+        figures["misses_ss_cold"] = figures["r_ss_cold_ohm"] > route.resistance_limit(charged)
         route_figures[route.name] = figures
     return Sizes(devices, switch_figures, route_figures)
 
 
-def device_lines(sizes):
-    """The [dsm_integrator1.devices] table."""
-    lines = ["[dsm_integrator1.devices]"]
+def device_lines(sizes, cell=FIRST):
+    """The [CELL.devices] table."""
+    lines = [f"[{cell}.devices]"]
     for name, kit_device in sizes.devices.items():
         lines.append(f'{name} = {{ type = "{kit_device["type"]}", w = {kit_device["w"]:.2f}, '
                      f'l = {kit_device["l"]:.2f}, nf = {kit_device["nf"]} }}')
@@ -271,7 +305,7 @@ def device_lines(sizes):
 
 
 def budget_lines(sizes):
-    """The switch and route figures of the [dsm_integrator1.budget] table, one inline table each."""
+    """The switch and route figures of an integrator's budget table, one inline table each."""
     lines = []
     for name, figures in (*sizes.routes.items(), *sizes.switches.items()):
         pairs = ", ".join(f"{key} = {toml_value(value)}" for key, value in figures.items())

@@ -1,0 +1,46 @@
+* Ideal stand-in for dsm_integrator2 with a single-pole step, to check the settle bench by hand
+* P1 tracks the differential input on a hold node. While P2E is above half of 1.8 V the output state
+* moves toward standin_gain2 times the held input through resistance into capacitance, and holds otherwise.
+* Set the time constant and the gain by later global .params standin_tau2 and standin_gain2, which a .param
+* inside the subcircuit would shadow.
+.param standin_tau2=2.5n standin_gain2=0.5
+.subckt dsm_integrator2 INP INN OUTP OUTN VREFP VREFN VCM VCMI IBIAS P1 P1_B P1E P2 P2_B P2E
++ P2D P2D_B P2DB P2DB_B VDDA VSS
+* Keep the capacitors large, so the simulator's gmin of 1e-12 S leaks no visible charge
+.param capacitance=10p
+.model ideal sw vt=0.9 vh=0 ron=1m roff=1e15
+* track the input in P1
+einput input VSS INP INN 1
+strack input held P1 VSS ideal
+chold held VSS 10p
+* move the state toward the target in P2E
+etarget target VSS held VSS {standin_gain2}
+rcharge target charging {standin_tau2/capacitance}
+scharge charging state P2E VSS ideal
+cstate state VSS {capacitance}
+eoutp OUTP VSS vol='v(VCM) + v(state)/2'
+eoutn OUTN VSS vol='v(VCM) - v(state)/2'
+* Load every port, since ngspice 45 crashes on the bench's .ic when a port goes nowhere inside
+rportinp INP VSS 1g
+rportinn INN VSS 1g
+rportvrefp VREFP VSS 1g
+rportvrefn VREFN VSS 1g
+rportvcm VCM VSS 1g
+rportvcmi VCMI VSS 1g
+rportibias IBIAS VSS 1g
+rportp1 P1 VSS 1g
+rportp1_b P1_B VSS 1g
+rportp1e P1E VSS 1g
+rportp2 P2 VSS 1g
+rportp2_b P2_B VSS 1g
+rportp2e P2E VSS 1g
+rportp2d P2D VSS 1g
+rportp2d_b P2D_B VSS 1g
+rportp2db P2DB VSS 1g
+rportp2db_b P2DB_B VSS 1g
+rportvdda VDDA VSS 1g
+* nets that the bench starts with .ic
+rsump SUMP VCMI 1k
+rsumn SUMN VCMI 1k
+rcmg CMG VSS 1k
+.ends dsm_integrator2

@@ -5,9 +5,9 @@ switched-capacitor modulator on SKY130. The first design is a differential 1-bit
 at 25.6 MHz with an oversampling ratio of 32 (designs/modulator.toml). Its specification table is
 signoff/modulator.limits.toml, a locked copy that you never edit.
 
-Today HONE solves and range-scales the loop (`hone loop`) and builds the first two cells from sizing
-to sign-off, the folded-cascode OTA `dsm_ota` and the first integrator `dsm_integrator1`. The other cells and rows stand on the pending
-list, signoff/pending.
+Today HONE solves and range-scales the loop (`hone loop`) and builds four cells from sizing to
+sign-off: the folded-cascode OTAs `dsm_ota` and `dsm_ota2` and the two integrators `dsm_integrator1` and
+`dsm_integrator2`. The other cells and rows stand on the pending list, signoff/pending.
 
 ## Set-up
 
@@ -38,7 +38,7 @@ Each stage reads files and writes files, so you can rerun one alone with `.venv/
 | `hone spec` | designs/modulator.toml, the limits file | a summary of the design, or an error naming the bad field (exit code 2) |
 | `hone loop` | designs/modulator.toml | build/loop.json with the coefficients, NTF, STF, integrator peaks and capacitor units, and a summary; exit code 2 for a bad field, 1 for a loop that cannot be scaled |
 | `hone devices` | the kit's models | build/devices/, gm/Id tables of nfet_01v8 and pfet_01v8 at four corners |
-| `hone size` | the design, the OTA rows of signoff/modulator.toml, build/devices/, build/loop.json | designs/modulator/sizes.toml (committed, generated), after the settle bench on the schematic |
+| `hone size` | the design, the rows of both OTAs in signoff/modulator.toml, build/devices/, build/loop.json | designs/modulator/sizes.toml (committed, generated), after the settle bench on the schematics |
 | `hone netlist` | the sizes | build/netlist/CELL.spice from the jinja2 templates in hone/netlist/templates |
 | `hone layout` | the sizes | build/layout/CELL.tcl, then build/gds/CELL.gds through Magic |
 | `hone merge CELL` | build/extracted/CELL.spice | build/merged/CELL.spice, one kit device for each group of parallel fingers |
@@ -119,6 +119,19 @@ half-gain points of the swing inside the sweep. The rows are the design's own bu
 | ota_swing | at least 0.75 V differential peak |
 | ota_current | at most 450 uA |
 
+`dsm_ota2` is the OTA of the second integrator, drawn from the same template and layout generator
+with its own sizes and ports. Its 250 uA line in the current budget leaves it a tail of 120 uA, cascode
+branches of 48 uA and half the replica current. Its bench, benches/ota2.sp, gives it integrator 2's feedback factor (0.48) and load
+(0.36 pF per output), so its rows derive from that integrator's own budget.
+
+| Row | Limit |
+|---|---|
+| ota2_gain | at least 60 dB |
+| ota2_loop_ugf | at least 90 MHz |
+| ota2_phase_margin | at least 60 degrees |
+| ota2_swing | at least 0.75 V differential peak |
+| ota2_current | at most 250 uA |
+
 The figures of the last sign-off run are in build/signoff/modulator/report.json and build/signoff/modulator/spec/table.md.
 
 ## The first integrator
@@ -153,20 +166,58 @@ at VCM. Every capacitor is a whole number of 5 um x 5 um cap_mim_m3_1 units, and
 with the in-band thermal noise 13 dB below the quantization noise of the ideal loop. It reads the
 on-resistance of every switch from an ngspice operating point of the switch as drawn, at ss_hot and at
 ss, -40 C, 1.62 V, and widens it until its time constant meets the budget at ss_hot. Every miss at the
-cold corner is written into the sizes file and not hidden. It then runs the settle bench on the
-schematic and writes the predicted error beside the budget of 0.05 %.
+cold corner is written into the sizes file and not hidden.
 
-Its bench, benches/settle.sp, drives the cell from ideal clocks with the planned timing at ss_hot, so
-P2E is high for 17.4 ns. It applies the largest step of the loop, input at +0.707 of full scale while the
-DAC adds full scale, reads the output at the end of P2E, and repeats with P2 held ten periods longer for
-the settled value.
+## The second integrator
 
-| Row | Limit |
+`dsm_integrator2` is the second delaying integrator. It holds dsm_ota2, its own switched-capacitor CMFB
+and one common-centroid MIM array of CS2, CB and CI2 with a ring of dummies on VSS. P1 samples
+integrator 1's output on the bottom plates of CS2 while the top plates sit at VCMI and the DAC capacitor
+CB rests at VCM. P2 returns CS2 to VCM and takes CB to VREFP or VREFN, as D selects, so the output steps
+by a2*x1 - a2*b*v. The ratios CS2/CI2 and CB/CI2 are a2 and a2*b of build/loop.json in whole units.
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | x1, the output of integrator 1, common mode at VCM |
+| OUTP, OUTN | output | x2, common mode at VCM; OUTP rises with INP |
+| VREFP, VREFN | input | DAC references, 1.25 V and 0.35 V |
+| VCM, VCMI | input | Output and OTA input common modes, 0.8 V and 0.3 V |
+| IBIAS | input | 10 uA into the OTA |
+| P1, P1_B, P1E | input | Phase 1, its complement, and its early version for the top plates |
+| P2, P2_B, P2E | input | Phase 2, its complement, and its early version for the summing-node switches |
+| P2D, P2D_B, P2DB, P2DB_B | input | P2 AND D, P2 AND DB, and their complements |
+| VDDA, VSS | supply | Analog supply and ground |
+
+`hone size` sizes its switches as for integrator 1. The top-plate switch carries the charge of CS2 and CB,
+and the P2 path may take 2 kOhm, since CS2 and CB hold half the capacitance of CS1.
+
+## Settling of both integrators
+
+The settle bench, benches/settle.sp, holds both integrators and drives them from ideal clocks with the
+planned timing at ss_hot, so P2E is high for 17.4 ns. Each gets the largest step of its own input while
+its DAC adds full scale. Integrator 1's input goes to +0.707 of full scale, and integrator 2's input
+goes to the peak of x1 that the behavioural loop gives (0.4394 V differential, `x1_peak`). The bench
+reads both outputs at the end of P2E and repeats with P2 held ten periods longer for the settled
+values. It prints the figures below, and a missing or zero step voids the run.
+
+| Figure | Meaning |
 |---|---|
-| integrator1_settling | at most 0.1 % |
-| integrator1_common_mode | at most 37.5 mV off VCM at the end of P2E |
+| error1_pct, error2_pct | settling error of each integrator, as a share of its own step |
+| error_pct | the worse of the two |
+| common_mode1_mv, common_mode2_mv | each output common mode off VCM at the end of P2E |
+| summing1_mv, summing2_mv | each pair of summing nodes off VCMI, the larger side |
+| step1_v, step2_v | each settled output step |
 
-The specification's settling rows take the worst of both integrators, so they wait for integrator 2.
+| Row | Figure | Limit |
+|---|---|---|
+| settling (specification, three corners) | error_pct | at most 0.1 % |
+| settling_mismatch (specification, 20 samples at tt) | error_pct | at most 0.1 % |
+| integrator1_settling | error1_pct | at most 0.1 % |
+| integrator1_common_mode | common_mode1_mv | at most 37.5 mV |
+| integrator2_common_mode | common_mode2_mv | at most 37.5 mV |
+
+`hone size` runs the same bench on the schematics at ss_hot, tt, ff_cold and ss, -40 C, 1.62 V and
+writes each integrator's predicted error beside the budget of 0.05 %.
 
 ## Tests
 
@@ -178,6 +229,12 @@ signoff/modulator.toml.
 |---|---|---|
 | swapped_a2_b | tests/faults/swap_a2_b.patch swaps a2 and b in the coefficient solver | `make check-loop`, the proof that both Boser-Wooley solutions give NTF = (1-z^-1)^2 and STF = z^-2 |
 | no_guard_ring | tests/faults/no_guard_ring.patch leaves out the ring around the input pair | `make check-guard-ring` |
+| halved_tail | tests/faults/halved_tail.patch halves the tail width of dsm_ota in the sizes, and `make build` rebuilds every view | the settling row |
+
+A planted case of the project's own, tests/cases/settle/cmfb_gain.patch, gives the CMFB of
+dsm_integrator1 a coupling capacitor of 30 units. tests/test_cmfb_planted.py rebuilds a copy with it
+through `make build` and fails unless the settle bench breaks integrator1_settling or
+integrator1_common_mode.
 
 Three cases fail on purpose and stand as listed misses (pytest xfail, strict). A rectangular window
 reads no lower than Hann on the one frame of tests/test_loop_spectrum.py, although it does on average
