@@ -144,7 +144,8 @@ Findings of the design review
        the largest step, on the extracted dsm_integrator1 at the three corners. tests/test_settle_review_case.py
        runs the review's capacitive integrator with an ideal CMFB in the settle bench: gain 4 reads
        99 mV against 6 mV at gains 1 and 0.5. tests/test_cmfb_planted.py plants CC at 30 units, for
-       which the layout widens the band, and the settle bench reads 5.7 % of settling error at ss_hot.
+       which the layout widens the band, and the settle bench read 5.74 % of settling error at ss_hot
+       in its run on commit c90d957.
    * - 17
      - The extracted netlists would not fit the benches into CI: Magic's netlist of dsm_ota holds each
        of its 217 fingers as a device, its DC sweep fell back on gmin stepping at every point, and

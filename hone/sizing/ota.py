@@ -49,7 +49,7 @@ class Budget:
 
 # What the second integrator asks of dsm_ota2, beside its rows. Within its 250 uA line, a tail of 120 uA
 # with cascode branches of 0.8 times half the tail and half the replica current gave 9 % more loop UGF at
-# ss_hot than 110 uA with equal branches, at less current. Its feedback factor is
+# ss_hot on the schematic OTA bench than 110 uA with equal branches, at less current. Its feedback factor is
 # CI2/(CI2 + CS2 + CB + input and wiring), 318/(318 + 159 + 53 + 130) fF. Its load is CI2 in series with
 # the rest, 165 fF, with CC of 106 fF nearly whole behind the CMFB gate and about 90 fF of wiring, 0.36 pF
 # in all. Its largest final step is 0.185 V a side, a2 times x1 at its peak plus a2*b times full scale,
