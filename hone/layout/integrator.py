@@ -6,11 +6,10 @@ from typing import Callable
 
 from hone.layout import mim, ota, taps
 from hone.layout.canvas import Canvas, Rect, snap
-from hone.layout.mos import GATE_TO_POLY_CONTACT, Mos, finger_width, length_nm
+from hone.layout.mos import GATE_TO_POLY_CONTACT, Mos
 from hone.layout.ota import LayoutError
 from hone.netlist import PORTS
 
-KINDS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}
 # Clockwise quarter turn, which brings an array's top plates to its upper edge
 TURN = "90"
 
@@ -193,22 +192,10 @@ def device_sizes(sizes, cell):
         raise LayoutError(f"sizes of {cell}: no device {', '.join(missing)}")
     result = {}
     for name in sorted(names):
-        device = table[name]
-        try:
-            kind, width, length, fingers = device["type"], device["w"], device["l"], device["nf"]
-        except (KeyError, TypeError) as error:
-            raise LayoutError(f"sizes of {cell}: {name} needs type, w, l and nf") from error
-        if kind not in KINDS:
-            raise LayoutError(f"sizes of {cell}: {name} has type {kind}, not one of {', '.join(KINDS)}")
-        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-            raise LayoutError(f"sizes of {cell}: {name} needs a whole nf of at least 1, not {fingers}")
-        finger, drawn_length = finger_width(float(width), fingers), length_nm(float(length))
-        if finger < 420:
-            raise LayoutError(f"sizes of {cell}: {name} has fingers of {finger / 1000:.3f} um, below 0.42 um")
-        if drawn_length != 150:
-            raise LayoutError(f"sizes of {cell}: {name} has l = {length} um; the switch rows are drawn "
-                              f"for 0.15 um")
-        result[name] = (KINDS[kind], finger, drawn_length, fingers)
+        result[name] = ota.read_device(cell, name, table[name])
+        if result[name][2] != 150:
+            raise LayoutError(f"sizes of {cell}: {name} has l = {table[name]['l']} um; the switch rows are "
+                              f"drawn for 0.15 um")
     return result
 
 

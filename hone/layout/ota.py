@@ -42,6 +42,27 @@ class LayoutError(RuntimeError):
     """Sizes that the layout can't draw."""
 
 
+def read_device(cell, name, device):
+    """Return (kind, finger width nm, length nm, fingers) of one device of CELL's sizes table."""
+    try:
+        kind, width, length, fingers = device["type"], device["w"], device["l"], device["nf"]
+    except (KeyError, TypeError) as error:
+        raise LayoutError(f"sizes of {cell}: {name} needs type, w, l and nf") from error
+    for key, value in (("w", width), ("l", length)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            raise LayoutError(f"sizes of {cell}: {name} needs a positive number for {key}, not {value}")
+    if kind not in KINDS:
+        raise LayoutError(f"sizes of {cell}: {name} has type {kind}, not one of {', '.join(KINDS)}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise LayoutError(f"sizes of {cell}: {name} needs a whole nf of at least 1, not {fingers}")
+    finger, drawn_length = finger_width(float(width), fingers), length_nm(float(length))
+    if finger < 420:
+        raise LayoutError(f"sizes of {cell}: {name} has fingers of {finger / 1000:.3f} um, below 0.42 um")
+    if drawn_length < 150:
+        raise LayoutError(f"sizes of {cell}: {name} has l = {length} um, below 0.15 um")
+    return KINDS[kind], finger, drawn_length, fingers
+
+
 def device_sizes(sizes, cell=CELL):
     """Return {name: (kind, finger width nm, length nm, fingers)} for the devices of the OTA CELL."""
     try:
@@ -53,28 +74,11 @@ def device_sizes(sizes, cell=CELL):
         raise LayoutError(f"sizes of {cell}: no device {', '.join(missing)}")
     result = {}
     for name in DEVICES:
-        device = table[name]
-        try:
-            kind, width, length, fingers = device["type"], device["w"], device["l"], device["nf"]
-        except (KeyError, TypeError) as error:
-            raise LayoutError(f"sizes of {cell}: {name} needs type, w, l and nf") from error
-        for key, value in (("w", width), ("l", length)):
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-                raise LayoutError(f"sizes of {cell}: {name} needs a positive number for {key}, not {value}")
-        if kind not in KINDS:
-            raise LayoutError(f"sizes of {cell}: {name} has type {kind}, not one of {', '.join(KINDS)}")
-        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-            raise LayoutError(f"sizes of {cell}: {name} needs a whole nf of at least 1, not {fingers}")
-        finger, drawn_length = finger_width(float(width), fingers), length_nm(float(length))
-        if finger < 420:
-            raise LayoutError(f"sizes of {cell}: {name} has fingers of {finger / 1000:.3f} um, "
-                              f"below 0.42 um")
-        if drawn_length < 150:
-            raise LayoutError(f"sizes of {cell}: {name} has l = {length} um, below 0.15 um")
+        result[name] = read_device(cell, name, table[name])
+        _, _, drawn_length, fingers = result[name]
         if fingers > 1 and drawn_length < 260:
             raise LayoutError(f"sizes of {cell}: {name} has l under 0.26 um with {fingers} fingers, "
                               f"where the generator alternates the gate contacts; use nf = 1")
-        result[name] = (KINDS[kind], finger, drawn_length, fingers)
     return result
 
 

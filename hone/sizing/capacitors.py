@@ -167,14 +167,18 @@ def mim_side(capacitance_f, coefficients):
     return drawn
 
 
+def check_cmfb_units(cc_units, cr_units):
+    for name, units in (("CC", cc_units), ("CR", cr_units)):
+        if isinstance(units, bool) or not isinstance(units, int) or units <= 0:
+            raise SizingError(f"{name} must be a positive unit count, not {units!r}")
+
+
 def size(loop, cc_units=CC_UNITS, cr_units=CR_UNITS, coefficients=None):
     """Check CS1 of the loop against the kT/C minimum and take CI1, CG, CC and CR.
 
     coefficients of cap_mim_m3_1 default to the kit's.
     """
-    for name, units in (("CC", cc_units), ("CR", cr_units)):
-        if isinstance(units, bool) or not isinstance(units, int) or units <= 0:
-            raise SizingError(f"{name} must be a positive unit count, not {units!r}")
+    check_cmfb_units(cc_units, cr_units)
     unit, cs1 = loop["unit_f"], loop["cs1"]
     quantization, sqnr = quantization_noise(loop)
     minimum = ktc_minimum(quantization, loop["osr"])
@@ -219,9 +223,7 @@ def size_second(loop, cc_units=CC_UNITS, cr_units=CR_UNITS, tolerance=1e-3):
     Integrator 2's sampling noise reaches the input divided by integrator 1's gain, so kT/C sets no
     floor here.
     """
-    for name, units in (("CC", cc_units), ("CR", cr_units)):
-        if isinstance(units, bool) or not isinstance(units, int) or units <= 0:
-            raise SizingError(f"{name} must be a positive unit count, not {units!r}")
+    check_cmfb_units(cc_units, cr_units)
     coefficients = loop["coefficients"]
     cs2, cb, ci2 = loop["cs2"], loop["cb"], loop["ci2"]
     figures = {"a2": coefficients["a2"], "a2_drawn": cs2 / ci2,

@@ -157,12 +157,17 @@ def size(design, tables, budget, worst="ss_hot", cold="ss_cold"):
         length = LENGTHS["source" if role == "nmos_source" else role]
         density[role] = vgs_for_vdsat(table, length, vdsat).id_per_um
 
+    widths = {
+        "MPT": tail / density["source"], "MPS": cascode / density["source"],
+        "MPC": cascode / density["pmos_cascode"], "MN": bottom / density["nmos_source"],
+        "MNC": cascode / density["nmos_cascode"],
+    }
+
     # Size the input pair for the loop UGF at the worst corner, with the guard, into the load and the
     # drain capacitance of the output cascodes
-    output_capacitance = (nfet.at_id_per_um(LENGTHS["nmos_cascode"], density["nmos_cascode"]).cdd_per_um
-                          * cascode / density["nmos_cascode"]
-                          + pfet.at_id_per_um(LENGTHS["pmos_cascode"], density["pmos_cascode"]).cdd_per_um
-                          * cascode / density["pmos_cascode"])
+    output_capacitance = sum(table.at_id_per_um(LENGTHS[role], density[role]).cdd_per_um * widths[name]
+                             for table, role, name in ((nfet, "nmos_cascode", "MNC"),
+                                                       (pfet, "pmos_cascode", "MPC")))
     gm_needed = (budget.ugf_hz * budget.ugf_guard * 2 * math.pi * (budget.load_f + output_capacitance)
                  / budget.feedback_factor)
     input_length = LENGTHS["input"]
@@ -180,11 +185,6 @@ def size(design, tables, budget, worst="ss_hot", cold="ss_cold"):
     source_gate = design.vdda_min_v - design.vcmi_v - tail_vdsat - COLD_MARGIN_V
     input_width = max(input_width, (tail / 2) / cold_pfet.at_vgs(input_length, source_gate).id_per_um)
 
-    widths = {
-        "MPT": tail / density["source"], "MPS": cascode / density["source"],
-        "MPC": cascode / density["pmos_cascode"], "MN": bottom / density["nmos_source"],
-        "MNC": cascode / density["nmos_cascode"],
-    }
     devices = {
         "MNB": _device("nfet", 4.0, LENGTHS["mirror"]),
         "MNP": _device("nfet", 4.0, LENGTHS["mirror"]),
