@@ -7,7 +7,7 @@ ENVIRONMENT = $(filter $(VENV_PYTHON),$(PYTHON))
 DESIGN ?= designs/modulator.toml
 SIZES = designs/modulator/sizes.toml
 SIGNOFF = signoff/modulator.toml
-CELLS = dsm_ota dsm_ota2 dsm_integrator1 dsm_integrator2
+CELLS = dsm_ota dsm_ota2 dsm_integrator1 dsm_integrator2 dsm_comparator
 
 .PHONY: all build loop devices size netlist layout extract merge check-loop check-guard-ring signoff pending test clean
 

@@ -2,8 +2,7 @@ Design review findings
 ======================
 
 This table follows the findings of the design review of the architecture, and the cases of the
-second review of the plan, through the project. Findings 14 and 16 bear on the comparator and are not
-in the table yet. For each it gives the failing case, its severity, the fix
+second review of the plan, through the project. For each it gives the failing case, its severity, the fix
 and the test or run that covers it. Where the part that the finding bears on is not built yet, the table
 names that part and says that no test covers the finding yet. The figures in the failing cases are the
 reviewers' own, from the runs that the design review describes.
@@ -96,7 +95,11 @@ Findings of the design review
        arbitrary state.
      - serious
      - The bench first drives the opposite decision.
-     - Not covered yet. The comparator and its bench are not built (hone:cell:dsm_comparator).
+     - benches/comparator.sp decides 1 mV above the threshold after a low decision and 1 mV below it
+       after a high one, and a missing edge of D or DB fails its measure and voids the run.
+       tests/test_comparator_bench.py::test_latch_that_misses_a_decision_fails runs stand-ins that
+       never decide, decide only low and decide only high, and each fails. signoff judges
+       comparator_delay on the extracted dsm_comparator at the three corners.
    * - 10
      - The locked pending list could not cover a fault whose row still fails.
      - serious (flow)
@@ -134,6 +137,18 @@ Findings of the design review
        among them, which signoff judges at the three corners after extraction; dsm_integrator2 places
        it. The swing bench of the assembled modulator is not written yet, and its rule stands in the
        reason of modulator:spec:integrator_swing on the pending list.
+   * - 14
+     - A 1 mV step around zero measures offset, not decision time: a sample with its threshold at
+       +4 mV decides +1 mV low again and has no delay.
+     - serious
+     - The bench finds each sample's threshold by bisection over a fixed number of decisions, then
+       steps 1 mV above and below it, each after the opposite decision.
+     - benches/comparator.sp bisects over 200 mV in 14 trials and prints threshold_mv.
+       tests/test_comparator_bench.py::test_threshold_and_delay_of_a_known_latch gives an ideal latch
+       an offset of +3 mV and -3 mV and fails unless the threshold is within the bisection's 12.2 uV
+       and the delay within 2 %. signoff judges comparator_delay_mismatch in 20 samples at tt.
+       tests/test_sizing_comparator.py::test_offset_sigma_against_the_bench_thresholds compares the
+       sizing's offset sigma with the spread of the bench's thresholds over 20 samples.
    * - 15
      - The common-mode loop of the integrator can ring: an ideal continuous CMFB of gain 4 rang
        between 0.71 V and 0.82 V, where gains of 1 and 0.5 settled to 0.011 %.
@@ -146,6 +161,21 @@ Findings of the design review
        99 mV against 6 mV at gains 1 and 0.5. tests/test_cmfb_planted.py plants CC at 30 units, for
        which the layout widens the band, and the settle bench read 5.74 % of settling error at ss_hot
        in its run on commit c90d957.
+   * - 16
+     - The SR latch makes the comparator repeat its last decision: with the NAND SR latch on the latch
+       outputs, the review's quick StrongARM decided +4 mV the wrong way after a low decision.
+     - serious
+     - Two inverters buffer each latch output, so both outputs see the same load whatever the SR
+       latch holds.
+     - dsm_comparator has the two inverters on each output. The bench also repeats each 1 mV decision
+       once and withholds delay_ns unless the comparator keeps it.
+       tests/test_comparator_review_case.py runs the review's latch on the bench: buffered, it decides
+       in 1.29 to 1.34 times the review's figures at the four corners (the bench counts to the later
+       of D and DB and steps 1 mV), and unbuffered it fails at tt.
+       tests/test_comparator_bench.py::test_hysteresis_above_1_mv_fails and
+       ::test_opposite_hysteresis_above_1_mv_fails fail stand-ins with 4 mV of hysteresis in either
+       sense. tests/test_comparator_planted.py drives the SR latch from the latch outputs in a copy,
+       rebuilds it through ``make build`` and fails unless the bench fails on the extracted cell.
    * - 17
      - The extracted netlists would not fit the benches into CI: Magic's netlist of dsm_ota holds each
        of its 217 fingers as a device, its DC sweep fell back on gmin stepping at every point, and
@@ -207,5 +237,5 @@ Cases of the second review
        measured decision and voids the sample.
      - In each sample the bench first finds the comparator's threshold, then applies 1 mV above and below
        it, each from the opposite decision, and fails the sample if either output edge is missing.
-     - Not built yet. The rule stands in the reason of modulator:spec:comparator_delay_mismatch on the
-       pending list.
+     - benches/comparator.sp follows the rule (findings 9 and 14), and signoff judges
+       comparator_delay_mismatch with it in 20 samples at tt on the extracted dsm_comparator.

@@ -7,17 +7,20 @@ from hone import ngspice
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
-def deck(bench, corner, netlists, seed=1):
-    """Join a bench deck with a corner's models and the cell netlists, as signoff does."""
+def deck(bench, corner, netlists, seed=1, mismatch=False):
+    """Join a bench deck with a corner's models and the cell netlists, as signoff does.
+
+    With MISMATCH the models draw one mismatch sample, fixed by SEED.
+    """
     text = Path(BENCHES, f"{bench}.sp").read_text()
     title, _, body = text.partition("\n")
     includes = "".join(f".include {Path(path).resolve()}\n" for path in netlists)
-    return f"{title}\n{ngspice.header(corner, seed)}{includes}{body}"
+    return f"{title}\n{ngspice.header(corner, seed, mismatch)}{includes}{body}"
 
 
-def run(bench, corner, netlists, folder, seed=1):
+def run(bench, corner, netlists, folder, seed=1, mismatch=False):
     """Run one bench at one corner in its own folder and return its figures."""
-    return ngspice.run(deck(bench, corner, netlists, seed), Path(folder), name=bench)
+    return ngspice.run(deck(bench, corner, netlists, seed, mismatch), Path(folder), name=bench)
 
 
 def operating_point_deck(bench, corner, netlists, probes):

@@ -39,3 +39,14 @@ def build(folder, cell):
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
         pytest.fail(f"make build in {folder} failed with exit code {result.returncode}:\n{tail}")
     return folder / "build" / "merged" / f"{cell}.spice"
+
+
+def patched_build(source, folder, patch, cell):
+    """Copy SOURCE into FOLDER, apply PATCH, run make build and return the merged netlist of CELL."""
+    require_tools()
+    copy(source, folder)
+    patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=folder,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, f"{patch} does not apply:\n{patched.stdout}{patched.stderr}"
+    print(f"patched a copy in {folder}, running make build")
+    return build(folder, cell)

@@ -1,11 +1,10 @@
 """A planted CMFB with too much gain against the integrator's own rows."""
 
-import subprocess
 import tomllib
 from pathlib import Path
 
 from hone import benches, spec
-from project_copy import build, copy, require_tools
+from project_copy import patched_build
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = Path(__file__).parent / "cases" / "settle" / "cmfb_gain.patch"
@@ -21,13 +20,7 @@ def rows():
 
 def planted(folder):
     """The settle figures of a copy with the planted CMFB, rebuilt through make build."""
-    require_tools()
-    copy(ROOT, folder)
-    patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(PATCH)], cwd=folder,
-                             capture_output=True, text=True)
-    assert patched.returncode == 0, f"{PATCH} does not apply:\n{patched.stdout}{patched.stderr}"
-    print(f"patched a copy in {folder}, running make build")
-    merged = build(folder, "dsm_integrator1")
+    merged = patched_build(ROOT, folder, PATCH, "dsm_integrator1")
     second = folder / "build" / "merged" / "dsm_integrator2.spice"
     design = spec.load_design(ROOT / "designs" / "modulator.toml")
     limits = spec.load_limits(ROOT / "signoff" / "modulator.limits.toml")

@@ -8,7 +8,8 @@ import pytest
 
 from hone import layout
 from hone.layout import integrator, mim, ota
-from hone.netlist import PORTS, load_sizes, render
+from hone.netlist import load_sizes, render
+from port_labels import check_port_labels
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs" / "modulator" / "sizes.toml"
@@ -27,16 +28,7 @@ def tcl(cell):
 
 
 def test_every_port_is_labelled_on_metal_in_order(cell, tcl):
-    ports = PORTS[cell]
-    for index, port in enumerate(ports, start=1):
-        match = re.search(rf"^box .*; label {port} c (metal\d)\nport make (\d+)$", tcl, flags=re.MULTILINE)
-        print(f"{cell} {port}: {match.group(1) if match else 'no label'}, "
-              f"index {match.group(2) if match else '-'}, expected {index}")
-        assert match, port
-        assert int(match.group(2)) == index
-    made = re.findall(r"^port make (\d+)$", tcl, flags=re.MULTILINE)
-    print(f"{cell}: {len(made)} ports made, {len(ports)} in the schematic")
-    assert made == [str(number) for number in range(1, len(ports) + 1)]
+    check_port_labels(cell, tcl)
 
 
 def test_summing_nodes_carry_plain_labels(cell, tcl):

@@ -10,8 +10,9 @@ from hone.layout.ota import LayoutError
 from hone.netlist import NetlistError, load_sizes
 
 INTEGRATORS = ("dsm_integrator1", "dsm_integrator2")
+COMPARATOR = "dsm_comparator"
 # Draw each OTA before the integrator that places it
-CELLS = ota.CELLS + INTEGRATORS
+CELLS = ota.CELLS + INTEGRATORS + (COMPARATOR,)
 MAGIC_MINUTES = 5
 
 
@@ -31,9 +32,10 @@ def builder(cell):
         raise LayoutError(f"no layout for cell {cell}")
     if cell in ota.CELLS:
         return ota
-    # Import the integrator here, since its MIM arrays import run_magic from this module
-    from hone.layout import integrator
-    return integrator
+    # Import these here, since the integrator's MIM arrays import run_magic from this module and the
+    # comparator shares the integrator's straps
+    from hone.layout import comparator, integrator
+    return comparator if cell == COMPARATOR else integrator
 
 
 def script(cell, sizes, sizes_name):

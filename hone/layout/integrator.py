@@ -180,22 +180,13 @@ def design_of(cell):
 
 def device_sizes(sizes, cell):
     """Return {name: (kind, finger width nm, length nm, fingers)} for the switches of the integrator CELL."""
-    design = design_of(cell)
-    try:
-        table = sizes[cell]["devices"]
-    except KeyError as error:
-        raise LayoutError(f"the sizes hold no table [{cell}.devices]: missing {error}") from error
-    switches = design.switches("P")
-    names = {name for switch in switches for name in (switch.nfet, switch.pfet) if name} | {"MSUM"}
-    missing = sorted(name for name in names if name not in table)
-    if missing:
-        raise LayoutError(f"sizes of {cell}: no device {', '.join(missing)}")
-    result = {}
-    for name in sorted(names):
-        result[name] = ota.read_device(cell, name, table[name])
+    switches = design_of(cell).switches("P")
+    names = sorted({name for switch in switches for name in (switch.nfet, switch.pfet) if name} | {"MSUM"})
+    result = ota.read_devices(sizes, cell, names)
+    for name in names:
         if result[name][2] != 150:
-            raise LayoutError(f"sizes of {cell}: {name} has l = {table[name]['l']} um; the switch rows are "
-                              f"drawn for 0.15 um")
+            raise LayoutError(f"sizes of {cell}: {name} has l = {sizes[cell]['devices'][name]['l']} um; the "
+                              f"switch rows are drawn for 0.15 um")
     return result
 
 

@@ -63,18 +63,22 @@ def read_device(cell, name, device):
     return KINDS[kind], finger, drawn_length, fingers
 
 
-def device_sizes(sizes, cell=CELL):
-    """Return {name: (kind, finger width nm, length nm, fingers)} for the devices of the OTA CELL."""
+def read_devices(sizes, cell, names):
+    """Return {name: (kind, finger width nm, length nm, fingers)} for NAMES of CELL's devices table."""
     try:
         table = sizes[cell]["devices"]
     except KeyError as error:
         raise LayoutError(f"the sizes hold no table [{cell}.devices]: missing {error}") from error
-    missing = [name for name in DEVICES if name not in table]
+    missing = [name for name in names if name not in table]
     if missing:
         raise LayoutError(f"sizes of {cell}: no device {', '.join(missing)}")
-    result = {}
+    return {name: read_device(cell, name, table[name]) for name in names}
+
+
+def device_sizes(sizes, cell=CELL):
+    """Return {name: (kind, finger width nm, length nm, fingers)} for the devices of the OTA CELL."""
+    result = read_devices(sizes, cell, DEVICES)
     for name in DEVICES:
-        result[name] = read_device(cell, name, table[name])
         _, _, drawn_length, fingers = result[name]
         if fingers > 1 and drawn_length < 260:
             raise LayoutError(f"sizes of {cell}: {name} has l under 0.26 um with {fingers} fingers, "

@@ -7,10 +7,10 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("dsm_ota", "dsm_ota2", "dsm_integrator1", "dsm_integrator2")
+CELLS = ("dsm_ota", "dsm_ota2", "dsm_integrator1", "dsm_integrator2", "dsm_comparator")
 # Draw dsm_ota2 from the OTA template with its own sizes
 TEMPLATE = {"dsm_ota": "dsm_ota", "dsm_ota2": "dsm_ota", "dsm_integrator1": "dsm_integrator1",
-            "dsm_integrator2": "dsm_integrator2"}
+            "dsm_integrator2": "dsm_integrator2", "dsm_comparator": "dsm_comparator"}
 OTA_PORTS = ("INP", "INN", "OUTP", "OUTN", "CMFB", "REPLICA", "IBIAS", "VDDA", "VSS")
 PORTS = {
     "dsm_ota": OTA_PORTS,
@@ -20,6 +20,7 @@ PORTS = {
                         "P1Z_B", "VDDA", "VSS"),
     "dsm_integrator2": ("INP", "INN", "OUTP", "OUTN", "VREFP", "VREFN", "VCM", "VCMI", "IBIAS", "P1", "P1_B",
                         "P1E", "P2", "P2_B", "P2E", "P2D", "P2D_B", "P2DB", "P2DB_B", "VDDA", "VSS"),
+    "dsm_comparator": ("INP", "INN", "CLK", "D", "DB", "VDDD", "VSS"),
 }
 # Side of the square cap_mim_m3_1 unit, about 53 fF
 MIM_UNIT_UM = 5.0

@@ -6,7 +6,7 @@ from pathlib import Path
 from hone import spec
 from hone.devices.table import TableError
 from hone.ngspice import SimulationError
-from hone.sizing import capacitors, ota, settling, switches
+from hone.sizing import capacitors, comparator, ota, settling, switches
 
 
 def add_command(subparsers):
@@ -66,6 +66,7 @@ def run_command(arguments):
               f"{second.figures['a2_b_drawn']:.4g} from whole units, switches at {switches.SIZING_CORNER}")
         second_switches = switches.size(design, second, corners, runs / "dsm_integrator2",
                                         cell=switches.SECOND)
+        comparator_sizes = comparator.size(design, limits, tables, corners, runs / comparator.CELL)
     except (ota.SizingError, TableError, SimulationError, ValueError) as error:
         print(f"hone: error: {error}", file=sys.stderr)
         return 1
@@ -77,6 +78,7 @@ def run_command(arguments):
     print(f"  CS2 {units['CS2']} units, CB {units['CB']} units, CI2 {units['CI2']} units, CC {units['CC']} "
           f"units, CR {units['CR']} units")
     print_switches(second_switches)
+    print("\n".join(comparator.summary(comparator_sizes)))
     budgets = {"1": ["[dsm_integrator1.budget]", *capacitors.budget_lines(first),
                      *switches.budget_lines(first_switches)],
                "2": ["[dsm_integrator2.budget]", *capacitors.budget_lines(second),
@@ -85,7 +87,8 @@ def run_command(arguments):
     tables = (ota.lines("dsm_ota", first_ota), ota.lines("dsm_ota2", second_ota),
               capacitors.capacitor_lines(first), switches.device_lines(first_switches), budgets["1"],
               capacitors.capacitor_lines(second, switches.SECOND),
-              switches.device_lines(second_switches, switches.SECOND), budgets["2"])
+              switches.device_lines(second_switches, switches.SECOND), budgets["2"],
+              comparator.lines(comparator_sizes))
 
     # Predict settling from a transient of each largest step, with the charge kick and slewing
     settle_runs = runs / "settle"

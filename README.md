@@ -5,9 +5,10 @@ switched-capacitor modulator on SKY130. The first design is a differential 1-bit
 at 25.6 MHz with an oversampling ratio of 32 (designs/modulator.toml). Its specification table is
 signoff/modulator.limits.toml, a locked copy that you never edit.
 
-Today HONE solves and range-scales the loop (`hone loop`) and builds four cells from sizing to
-sign-off: the folded-cascode OTAs `dsm_ota` and `dsm_ota2` and the two integrators `dsm_integrator1` and
-`dsm_integrator2`. The other cells and rows stand on the pending list, signoff/pending.
+Today HONE solves and range-scales the loop (`hone loop`) and builds five cells from sizing to
+sign-off: the folded-cascode OTAs `dsm_ota` and `dsm_ota2`, the two integrators `dsm_integrator1` and
+`dsm_integrator2`, and the comparator `dsm_comparator`. The other cells and rows stand on the pending
+list, signoff/pending.
 
 ## Set-up
 
@@ -38,7 +39,7 @@ Each stage reads files and writes files, so you can rerun one alone with `.venv/
 | `hone spec` | designs/modulator.toml, the limits file | a summary of the design, or an error naming the bad field (exit code 2) |
 | `hone loop` | designs/modulator.toml | build/loop.json with the coefficients, NTF, STF, integrator peaks and capacitor units, and a summary; exit code 2 for a bad field, 1 for a loop that cannot be scaled |
 | `hone devices` | the kit's models | build/devices/, gm/Id tables of nfet_01v8 and pfet_01v8 at four corners |
-| `hone size` | the design, the rows of both OTAs in signoff/modulator.toml, build/devices/, build/loop.json | designs/modulator/sizes.toml (committed, generated), after the settle bench on the schematics |
+| `hone size` | the design, the rows of both OTAs in signoff/modulator.toml, the comparator_delay row of the limits file, build/devices/, build/loop.json | designs/modulator/sizes.toml (committed, generated), after the comparator and settle benches on the schematics |
 | `hone netlist` | the sizes | build/netlist/CELL.spice from the jinja2 templates in hone/netlist/templates |
 | `hone layout` | the sizes | build/layout/CELL.tcl, then build/gds/CELL.gds through Magic |
 | `hone merge CELL` | build/extracted/CELL.spice | build/merged/CELL.spice, one kit device for each group of parallel fingers |
@@ -219,6 +220,49 @@ values. It prints the figures below, and a missing or zero step voids the run.
 `hone size` runs the same bench on the schematics at ss_hot, tt, ff_cold and ss, -40 C, 1.62 V and
 writes each integrator's predicted error beside the budget of 0.05 %.
 
+## The comparator
+
+`dsm_comparator` is the 1-bit quantizer. A StrongARM latch with an NMOS input pair decides at the rising
+edge of CLK and resets while CLK is low. Two inverters buffer each latch output, so both outputs carry
+the same load whatever the NAND SR latch behind them holds, and the SR latch keeps D and DB through the
+reset until the next decision. The input pair is common-centroid with dummies at both ends of its row.
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | x2, the output of integrator 2, common mode at VCM |
+| CLK | input | Comparator clock, high to decide from the rising edge of P1 |
+| D, DB | output | The decision and its complement. D is high when INP was above INN |
+| VDDD, VSS | supply | Digital supply and ground |
+
+`hone size` sizes it in three steps. It takes 40 pairs of each candidate size at tt with the kit's
+mismatch model and picks the fewest input fingers whose offset sigma, with the latch pairs' share over
+the integration gain, stays within 10 mV. It then takes the narrowest latch whose decision time, from
+the device tables and then from the comparator bench on the schematic, is within half of the
+comparator_delay row at ss_hot and at ss, -40 C, 1.62 V. Last, it runs .noise on the input pair in its
+integrating state and writes the input-referred density and its rms over the integration time into
+the `[dsm_comparator.noise]` table, for the noise sources of the SNDR bench.
+
+The comparator bench, benches/comparator.sp, drives each input through integrator 2's output
+impedance (0.36 pF with 4.9 kOhm across it, the ota2 rows' weakest loop) and loads D and DB with 50 fF.
+It finds the threshold by bisection over 200 mV in 14 trials, each 20 mV above a low decision. It then
+decides 1 mV above the threshold after a low decision and again after that high one, and 1 mV below it
+after a high decision and again after that low one. A decision counts from the 50 % point of CLK to the
+later of the 50 % crossings of D and DB. A missing edge voids the run, and a comparator that flips on a
+repeated decision gets no delay_ns.
+
+| Figure | Meaning |
+|---|---|
+| threshold_mv | differential input at which the comparator turns, within 12.2 uV |
+| delay_up_ns, delay_down_ns | decision time for 1 mV above and below the threshold |
+| delay_ns | the slower of the two |
+| kickback_mv, kickback_differential_mv | largest disturbance of one input, and of the difference, against the source while the source holds |
+| current_ua | average VDDD current over the six decisions at 25.6 MHz |
+
+| Row | Figure | Limit |
+|---|---|---|
+| comparator_delay (specification, three corners) | delay_ns | at most 5 ns |
+| comparator_delay_mismatch (specification, 20 samples at tt) | delay_ns | at most 5 ns |
+
 ## Tests
 
 `make test` runs pytest on tests/. Test inputs that the project writes are in tests/cases/. The planted
@@ -235,6 +279,14 @@ A planted case of the project's own, tests/cases/settle/cmfb_gain.patch, gives t
 dsm_integrator1 a coupling capacitor of 30 units. tests/test_cmfb_planted.py rebuilds a copy with it
 through `make build` and fails unless the settle bench breaks integrator1_settling or
 integrator1_common_mode.
+
+A second planted case, tests/cases/comparator/unbuffered.patch, drives the SR latch of
+dsm_comparator from the latch outputs directly, in the schematic and in the layout.
+tests/test_comparator_planted.py rebuilds a copy with it through `make build` and fails unless the
+comparator bench fails on the extracted cell. tests/test_comparator_review_case.py runs the design
+review's quick StrongARM latch on the bench with its 5 fF loads. Buffered, it decides in 1.29 to 1.34
+times the review's figures at the four corners, since the bench steps 1 mV rather than 0.5 mV and
+counts to the later of D and DB. Unbuffered, it fails.
 
 Three cases fail on purpose and stand as listed misses (pytest xfail, strict). A rectangular window
 reads no lower than Hann on the one frame of tests/test_loop_spectrum.py, although it does on average
