@@ -17,8 +17,8 @@ REPORT_CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
 # The corners of the SNDR bench, whose noise sources these figures size
 NOISE_CORNERS = ("tt", "ss_hot", "ff_cold")
 # A comparator offset moves integrator 2's output by itself, so 3 sigma of it may spend 30 mV of
-# the 75 mV of differential swing between the 60 % range scaling and the 70 % swing row. A wider
-# pair than this needs kicks integrator 2 harder at every clock edge.
+# the 75 mV of differential swing between the 60 % range scaling and the 70 % swing row. A pair
+# wider than this target needs would kick integrator 2 harder at every clock edge.
 OFFSET_SIGMA_V = 10e-3
 INPUT_STEP_V = 1e-3
 LENGTH_UM = 0.15
@@ -37,6 +37,7 @@ FIXED = {
     "MSDN1": ("nfet", 2.0), "MSDN2": ("nfet", 2.0), "MSDP1": ("pfet", 2.0), "MSDP2": ("pfet", 2.0),
     "MSBN1": ("nfet", 2.0), "MSBN2": ("nfet", 2.0), "MSBP1": ("pfet", 2.0), "MSBP2": ("pfet", 2.0),
 }
+# The comparator bench's load on D and DB
 OUTPUT_LOAD_F = 50e-15
 BOLTZMANN = 1.380649e-23
 NOISE_FREQUENCY_HZ = 1e9

@@ -33,8 +33,9 @@ nV/rtHz at the pair's 1.54 mS).
 
 ## Signed-off figures
 
-These come from `signoff run signoff/modulator.toml` on the work tree that became the commit adding the
-comparator, on its extracted and merged netlist (build/signoff/modulator/spec/comparator/). The row at
+These come from `signoff run signoff/modulator.toml` on commit ddadcf1, on the comparator's extracted
+and merged netlist (build/signoff/modulator/spec/comparator/). The run in the work tree and the CI run
+on a clean clone gave the same figures. The row at
 ss, -40 C, 1.62 V is a run of the same bench on the same merged netlist with
 `hone.benches.run("comparator", corner, ["build/merged/dsm_comparator.spice"], folder)`, since that
 crossing is no sign-off corner.
