@@ -5,6 +5,7 @@ PYTHON ?= $(VENV_PYTHON)
 HONE = $(PYTHON) -m hone
 ENVIRONMENT = $(filter $(VENV_PYTHON),$(PYTHON))
 DESIGN ?= designs/modulator.toml
+FEEDFORWARD = designs/feedforward.toml
 SIZES = designs/modulator/sizes.toml
 SIGNOFF = signoff/modulator.toml
 CELLS = dsm_ota dsm_ota2 dsm_integrator1 dsm_integrator2 dsm_comparator
@@ -21,9 +22,10 @@ $(VENV_PYTHON):
 	python3 -m venv .venv
 	$(VENV_PYTHON) -m pip install -q -e ".[test]"
 
-# Solve, place the zeros and range-scale the loop
+# Solve, place the zeros and range-scale the loop, and the feed-forward loop of the second phase
 loop: $(ENVIRONMENT)
 	$(HONE) loop --design $(DESIGN) --out build/loop.json
+	$(HONE) loop --design $(FEEDFORWARD) --out build/feedforward/loop.json
 
 devices: $(ENVIRONMENT)
 	$(HONE) devices --out build/devices

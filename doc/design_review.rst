@@ -211,6 +211,48 @@ Findings of the design review
        layout in a copy, runs ``make build`` and fails unless the wiring capacitance of the merged
        copy changes. The resistance run in doc/wire_resistance.md quotes the resistor count of its
        pex item.
+   * - 20
+     - The passive adder formed its sum in phase 1, after the comparator had latched, so the comparator
+       decided on the previous clock's sum and the ideal 1-bit loop gave -5 dB SNDR.
+     - serious
+     - The adder's common node is reset in phase 1 and its bottom plates follow u, x1 and x2 in phase 2.
+     - hone.loop.simulate decides each feed-forward bit from the sum of the present input and the
+       states that the last phase 2 left, and tests/test_loop_simulate.py steps those equations by
+       hand. ``hone loop --design designs/feedforward.toml`` writes the adder's phases, reset in P1
+       and summing in P2. The adder circuit is not built yet (hone:phase2:feedforward_layout).
+   * - 21
+     - The clock rows guarded P1 and P2 while charge moves only in P1E and P2E, so a 3 ns lead passed
+       and left the integrator a 15 ns window.
+     - serious
+     - The clock bench measures the high times of P1E and P2E, bounds the lead, loads every output
+       with 100 fF of wiring, and the settle bench runs with the shortest measured P2E window.
+     - Not covered yet. The clock cell and its bench are not built (hone:cell:dsm_clocks). The settle
+       bench runs with the planned 17.43 ns window of the clock cell at ss_hot.
+   * - 22
+     - Nothing could fail a ZOPT or DAC gate that does not gate.
+     - serious
+     - The clock bench runs ZOPT low and then high with D alternating, and fails unless every gated
+       output is high only while its gate input is high.
+     - Not covered yet. The clock cell and its bench are not built (hone:cell:dsm_clocks).
+   * - 23
+     - The 1-bit feed-forward loop cannot show no tone in its loop-filter input, and a check against
+       the in-band median or highest bin passes a loop that has one.
+     - serious
+     - The check compares the tone bin with the shaped noise at its own frequency, must pass with the
+       3-bit quantizer, and records the 1-bit result as a limit of one bit.
+     - hone.loop.tone divides the spectrum of u - v by the NTF and compares the tone with its own
+       shaped floor. tests/test_loop_tone.py tests it on synthetic spectra, one with the tone below
+       the band-edge bins, and runs the feed-forward loop with 8 levels, which holds no tone at -6 and
+       -3 dBFS with the design's zeros over the (1-z^-1)^2 denominator. The 1-bit loop (+34.7 dB) and
+       8 levels on the design's 1-bit denominator at -3 dBFS (+17.8 dB, overloaded) stand as listed
+       misses. doc/loop.md, section "No tone in the loop-filter input", gives the study's figures.
+   * - 24
+     - The plan compared the swings of the two loops at different coefficients.
+     - moderate
+     - The loops are compared after range scaling.
+     - ``.venv/bin/python -m hone.loop.study feedforward`` scales both design files as ``hone loop``
+       does and gives their coefficients, CI1 and peaks at -6 and -3 dBFS (doc/loop.md, section
+       "Range scaling and the adder"): a1 of 0.276 against 0.154, and CI1 of 29 units against 52.
 
 Cases of the second review
 --------------------------

@@ -12,7 +12,7 @@ from hone.layout import command as layouts
 from hone.loop import command as loops
 
 _PREFIXES = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"),
-             (1e-12, "p"))
+             (1e-12, "p"), (1e-15, "f"))
 
 
 def engineering(value, unit):
@@ -43,6 +43,9 @@ def spec_command(arguments):
         ("VDDA", f"{design.vdda_v:.4g} V, {design.vdda_min_v:.4g} V to {design.vdda_max_v:.4g} V"),
         ("rows", f"{len(limits.specs)} in {limits.path}"),
     ]
+    if design.adder:
+        rows[-1:-1] = [("adder unit", engineering(design.adder.unit_f, "F")),
+                       ("comparator", f"{engineering(design.adder.comparator_input_f, 'F')} on the adder node")]
     lines = [f"{name:<12}{value}" for name, value in rows]
     lines.append("")
     lines.append(f"{'corner':<12}{'process':<9}{'vdd':<8}{'temp':<8}{'res':<6}{'cap':<6}use")

@@ -18,6 +18,9 @@ DESIGN_TABLES = {
     "bias": ("vcm_v", "vcmi_v", "ibias_a"),
     "loop": ("zero_share", "feedback_ratio", "ota1_swing_v", "ota2_swing_v", "peak_share", "cs1_f"),
 }
+# The passive adder of the Silva-Steensgaard loop, a table that only that topology has
+ADDER_TABLE = "adder"
+ADDER_KEYS = ("unit_f", "comparator_input_f")
 # Zeros beyond sqrt(3) times the optimum would leave the signal band
 ZERO_SHARE_MAX = math.sqrt(3)
 CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
@@ -55,6 +58,18 @@ class LoopPlan:
 
 
 @dataclass(frozen=True)
+class AdderPlan:
+    """The passive adder of the Silva-Steensgaard loop.
+
+    unit_f is the unit capacitor that the adder's Cu, c1*Cu and c2*Cu count in, and
+    comparator_input_f the parasitic capacitance of the comparator input on the adder's common node.
+    """
+
+    unit_f: float
+    comparator_input_f: float
+
+
+@dataclass(frozen=True)
 class Design:
     """The modulator that HONE is asked to build."""
 
@@ -73,6 +88,7 @@ class Design:
     loop: LoopPlan
     sizing_corners: tuple
     path: str = field(default="", compare=False)
+    adder: AdderPlan | None = None
 
     @property
     def band_hz(self):
@@ -169,6 +185,18 @@ def _table(path, name, value):
     return value
 
 
+def _keys(path, name, value, keys):
+    """The table NAME, which must hold exactly KEYS."""
+    table = _table(path, name, value)
+    for key in table:
+        if key not in keys:
+            raise SpecError(path, f"{name}.{key}", "unknown key")
+    for key in keys:
+        if key not in table:
+            raise SpecError(path, f"{name}.{key}", "missing")
+    return table
+
+
 def _entries(path, name, value):
     if not isinstance(value, list) or not all(isinstance(entry, dict) for entry in value):
         raise SpecError(path, name, f"must be an array of tables, written [[{name}]]")
@@ -224,18 +252,12 @@ def load_design(path):
 
     # Check tables and keys
     for name, value in data.items():
-        if name != "sizing_corner" and name not in DESIGN_TABLES:
+        if name not in ("sizing_corner", ADDER_TABLE) and name not in DESIGN_TABLES:
             raise SpecError(path, name, "unknown table" if isinstance(value, dict) else "unknown key")
     for name, keys in DESIGN_TABLES.items():
         if name not in data:
             raise SpecError(path, name, "missing table")
-        table = _table(path, name, data[name])
-        for key in table:
-            if key not in keys:
-                raise SpecError(path, f"{name}.{key}", "unknown key")
-        for key in keys:
-            if key not in table:
-                raise SpecError(path, f"{name}.{key}", "missing")
+        _keys(path, name, data[name], keys)
     modulator, supply, bias, loop = data["modulator"], data["supply"], data["bias"], data["loop"]
 
     # Read values
@@ -310,7 +332,28 @@ def load_design(path):
         raise SpecError(path, "loop.cs1_f", f"must be positive, not {plan['cs1_f']:g}")
 
     return Design(kit, order, topology, osr, sample_rate_hz, full_scale_v, vdda_v, vdda_min_v,
-                  vdda_max_v, vcm_v, vcmi_v, ibias_a, LoopPlan(**plan), sizing_corners, str(path))
+                  vdda_max_v, vcm_v, vcmi_v, ibias_a, LoopPlan(**plan), sizing_corners, str(path),
+                  _adder(path, data, topology))
+
+
+def _adder(path, data, topology):
+    """The adder table, which the Silva-Steensgaard loop needs and the Boser-Wooley loop has none of."""
+    if topology != "silva-steensgaard":
+        if ADDER_TABLE in data:
+            raise SpecError(path, ADDER_TABLE, f"only the silva-steensgaard loop has a passive adder, not "
+                            f"{topology}")
+        return None
+    if ADDER_TABLE not in data:
+        raise SpecError(path, ADDER_TABLE, "missing table, which the silva-steensgaard loop needs")
+    table = _keys(path, ADDER_TABLE, data[ADDER_TABLE], ADDER_KEYS)
+    unit_f = _number(path, f"{ADDER_TABLE}.unit_f", table["unit_f"])
+    comparator_input_f = _number(path, f"{ADDER_TABLE}.comparator_input_f", table["comparator_input_f"])
+    if unit_f <= 0:
+        raise SpecError(path, f"{ADDER_TABLE}.unit_f", f"must be positive, not {unit_f:g}")
+    if comparator_input_f < 0:
+        raise SpecError(path, f"{ADDER_TABLE}.comparator_input_f", f"must not be negative, not "
+                        f"{comparator_input_f:g}")
+    return AdderPlan(unit_f, comparator_input_f)
 
 
 def _spec(path, number, entry, corner_names):

@@ -295,13 +295,13 @@ def test_hone_loop_bad_design(name, field, tmp_path, capsys):
     assert not out.exists()
 
 
-def test_hone_loop_refuses_silva_steensgaard(tmp_path, capsys):
+def test_hone_loop_silva_steensgaard_without_its_adder_exits_2(tmp_path, capsys):
     design = tmp_path / "design.toml"
     design.write_text(DESIGN.read_text().replace('topology = "boser-wooley"', 'topology = "silva-steensgaard"'))
     code = main(["loop", "--design", str(design), "--out", str(tmp_path / "loop.json")])
     printed = capsys.readouterr()
     assert code == 2
-    assert ": modulator.topology: hone loop scales only the boser-wooley loop" in printed.err
+    assert ": adder: missing table, which the silva-steensgaard loop needs" in printed.err
     assert not (tmp_path / "loop.json").exists()
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 import sympy
 
-from hone.loop import spectrum, study, topology
+from hone.loop import simulate, spectrum, study, topology
 
 # Five frames around the row limit, unsorted
 FRAMES = [59.0, 56.0, 58.0, 60.0, 57.0]
@@ -171,3 +171,29 @@ def test_bad_section_fails(argv, capsys):
     print(printed.err)
     assert exit_code.value.code == 2
     assert printed.out == ""
+
+
+@pytest.mark.parametrize("name, loop", [("Boser-Wooley", "boser-wooley"), ("feed-forward", "silva-steensgaard")])
+def test_feedforward_variants_run_their_own_loop(name, loop):
+    variant = study.Variant(name, loop, 2.2, 0.004, 8)
+    u = 0.3 * np.sin(2 * np.pi * np.arange(64) / 16)
+    if loop == "boser-wooley":
+        expected = simulate.boser_wooley(u, 1.0, 1.0, 2.2, 0.004, levels=8)
+    else:
+        expected = simulate.silva_steensgaard(u, 1.0, 1.0, 2.2, 1.0, g=0.004, levels=8)
+    found = variant.run(u)
+    off = variant.run(u, resonator=False)
+    print(f"{name}: first bits {found.bits[:8].tolist()}, without the resonator {off.bits[:8].tolist()}")
+    assert np.array_equal(found.bits, expected.bits)
+    assert np.array_equal(found.states, expected.states)
+    assert not np.array_equal(off.states, found.states)
+
+
+def test_feedforward_variant_shaping_is_the_ntf():
+    variant = study.Variant("", "silva-steensgaard", 2.2, 0.004, 2)
+    points, signal_bin = 64, 5
+    z = np.exp(-2j * np.pi * signal_bin / points)
+    hand = abs((1 - 2 * z + 1.004 * z ** 2) / (1 + 0.2 * z + (2 + 0.004 - 2.2) * z ** 2)) ** 2
+    found = variant.shaping(points)[signal_bin]
+    print(f"|NTF|^2 at bin {signal_bin} of {points}: {found:.6g}, by hand {hand:.6g}")
+    assert found == pytest.approx(hand, rel=1e-12)

@@ -208,7 +208,7 @@ EDGES = [
     ("osr true", {"osr": "true"}, "modulator.osr"),
     ("order of 1", {"order": "1"}, "modulator.order"),
     ("order as float", {"order": "2.0"}, "modulator.order"),
-    ("silva-steensgaard", {"topology": '"silva-steensgaard"'}, None),
+    ("silva-steensgaard without its adder", {"topology": '"silva-steensgaard"'}, "adder"),
     ("integer sample rate", {"sample_rate_hz": "25600000"}, None),
     ("sample rate of 1 Hz", {"sample_rate_hz": "1.0"}, None),
     ("sample rate of 0", {"sample_rate_hz": "0.0"}, "modulator.sample_rate_hz"),
@@ -304,6 +304,44 @@ def test_bad_loop_table(old, new, field, tmp_path):
     with pytest.raises(spec.SpecError) as caught:
         spec.load_design(edited(text.replace(old, new), tmp_path))
     assert caught.value.field == field
+
+
+FEEDFORWARD = ROOT / "designs" / "feedforward.toml"
+
+
+def test_feedforward_design_loads():
+    design = spec.load_design(FEEDFORWARD)
+    print(f"{design.topology}: adder {design.adder}")
+    assert design.topology == "silva-steensgaard"
+    assert design.adder == spec.AdderPlan(27e-15, 15e-15)
+    assert spec.load_design(DESIGN).adder is None
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ("unit_f = 27e-15\n", "", "adder.unit_f"),
+    ("unit_f = 27e-15\n", "unit_f = 0.0\n", "adder.unit_f"),
+    ("unit_f = 27e-15\n", 'unit_f = "27 fF"\n', "adder.unit_f"),
+    ("comparator_input_f = 15e-15\n", "comparator_input_f = -1e-15\n", "adder.comparator_input_f"),
+    ("comparator_input_f = 15e-15\n", "comparator_input_f = 15e-15\ncu_units = 1\n", "adder.cu_units"),
+    ("[adder]\n", "[summer]\n", "summer"),
+    ("[adder]\nunit_f = 27e-15\ncomparator_input_f = 15e-15\n", "", "adder"),
+], ids=["missing unit", "zero unit", "unit as text", "negative comparator input", "unknown adder key",
+        "unknown table", "no adder table"])
+def test_bad_adder_table(old, new, field, tmp_path):
+    text = FEEDFORWARD.read_text()
+    assert old in text
+    with pytest.raises(spec.SpecError) as caught:
+        spec.load_design(edited(text.replace(old, new), tmp_path))
+    print(caught.value)
+    assert caught.value.field == field
+
+
+def test_boser_wooley_design_has_no_adder(tmp_path):
+    text = DESIGN.read_text() + "\n[adder]\nunit_f = 27e-15\ncomparator_input_f = 15e-15\n"
+    with pytest.raises(spec.SpecError) as caught:
+        spec.load_design(edited(text, tmp_path))
+    print(caught.value)
+    assert caught.value.field == "adder"
 
 
 def test_missing_loop_table(tmp_path):

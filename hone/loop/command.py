@@ -30,17 +30,60 @@ def gain_input():
 
 def design_loop(design):
     """The loop of a design as a dictionary, ready for build/loop.json."""
-    if design.topology != "boser-wooley":
-        raise spec.SpecError(design.path, "modulator.topology",
-                             f"hone loop scales only the boser-wooley loop, not {design.topology}")
+    if design.topology == "silva-steensgaard":
+        return feedforward_loop(design)
     plan = design.loop
-    angle = zeros.zero_angle(plan.zero_share, design.osr)
     capacitors, (a1, a2, b, g), table = scaling.realise(plan, design.osr, design.full_scale_v)
-    first, second = scaling.largest(table)
 
     # Linearise the quantizer at the bench's tone
     gain = scaling.quantizer_gain(a1, a2, b, g, gain_input())
     transfer = topology.boser_wooley(*(sympy.Float(value) for value in (a1, gain * a2, b, g / gain)))
+    loop = common(design, transfer, table, gain)
+    loop["coefficients"] = {"a1": a1, "a2": a2, "b": b, "g": g}
+    loop["ntf"].update(zero_radius=zeros.zero_radius(a2 * g), resonator_gain=a2 * g, feedback_ratio=b / a1)
+    loop["capacitors"] = {
+        "unit_f": scaling.UNIT_CAPACITOR_F,
+        "integrator1": {"CS1": capacitors.cs1, "CI1": capacitors.ci1, "CG_f": capacitors.cg_f},
+        "integrator2": {"CS2": capacitors.cs2, "CB": capacitors.cb, "CI2": capacitors.ci2},
+        "units_per_side": capacitors.units,
+    }
+    return loop
+
+
+def feedforward_loop(design):
+    """The Silva-Steensgaard loop of a design, with its passive adder, as a dictionary."""
+    plan = design.loop
+    capacitors, (a1, a2, c1, c2, g), table = scaling.feedforward_realise(plan, design.osr, design.full_scale_v)
+
+    # Linearise the quantizer at the bench's tone
+    gain = scaling.feedforward_quantizer_gain(a1, a2, c1, c2, g, gain_input())
+    transfer = topology.silva_steensgaard(*(sympy.Float(value) for value in (a1, a2, c1, c2, g)),
+                                          gain=sympy.Float(gain))
+    loop = common(design, transfer, table, gain)
+    loop["coefficients"] = {"a1": a1, "a2": a2, "c1": c1, "c2": c2, "g": g}
+    loop["ntf"].update(zero_radius=zeros.zero_radius(a2 * g), resonator_gain=a2 * g, feedback_ratio=a1 * c1)
+    adder = capacitors.adder
+    loop["capacitors"] = {
+        "unit_f": scaling.UNIT_CAPACITOR_F,
+        "integrator1": {"CS1": capacitors.cs1, "CI1": capacitors.ci1, "CG_f": capacitors.cg_f},
+        "integrator2": {"CS2": capacitors.cs2, "CI2": capacitors.ci2},
+        "units_per_side": capacitors.units,
+    }
+    loop["adder"] = {
+        "unit_f": design.adder.unit_f,
+        "Cu": adder.cu, "C1": adder.c1, "C2": adder.c2,
+        "reset_phase": "P1", "sum_phase": "P2",
+        "comparator_input_f": design.adder.comparator_input_f,
+        "attenuation": scaling.attenuation(adder, design.adder.unit_f, design.adder.comparator_input_f),
+    }
+    return loop
+
+
+def common(design, transfer, table, gain):
+    """The keys that both loops write: the design, the NTF and STF at the quantizer gain, and the peaks."""
+    plan = design.loop
+    angle = zeros.zero_angle(plan.zero_share, design.osr)
+    first, second = scaling.largest(table)
     ntf = topology.polynomial(transfer.ntf)
     stf = topology.polynomial(transfer.stf)
 
@@ -63,15 +106,11 @@ def design_loop(design):
         "sample_rate_hz": design.sample_rate_hz,
         "band_hz": design.band_hz,
         "full_scale_v": design.full_scale_v,
-        "coefficients": {"a1": a1, "a2": a2, "b": b, "g": g},
         "ntf": {
             "zero_share": plan.zero_share,
             "zero_angle_rad": angle,
             "zero_frequency_hz": angle / (2 * math.pi) * design.sample_rate_hz,
-            "zero_radius": zeros.zero_radius(a2 * g),
-            "resonator_gain": a2 * g,
             "design_resonator_gain": zeros.resonator_gain(angle),
-            "feedback_ratio": b / a1,
             "design_feedback_ratio": plan.feedback_ratio,
             "quantizer_gain": gain,
             "numerator": [float(value) for value in ntf[0]],
@@ -85,12 +124,6 @@ def design_loop(design):
                   "integrator1": integrator(first, plan.ota1_swing_v),
                   "integrator2": integrator(second, plan.ota2_swing_v),
                   "inputs": families},
-        "capacitors": {
-            "unit_f": scaling.UNIT_CAPACITOR_F,
-            "integrator1": {"CS1": capacitors.cs1, "CI1": capacitors.ci1, "CG_f": capacitors.cg_f},
-            "integrator2": {"CS2": capacitors.cs2, "CB": capacitors.cb, "CI2": capacitors.ci2},
-            "units_per_side": capacitors.units,
-        },
     }
 
 
@@ -99,10 +132,11 @@ def summary(loop):
     ntf, coefficients, swing, capacitors = loop["ntf"], loop["coefficients"], loop["swing"], loop["capacitors"]
     unit_ff = capacitors["unit_f"] * 1e15
     first, second = capacitors["integrator1"], capacitors["integrator2"]
+    ratio_name = "a1*c1" if "c1" in coefficients else "b/a1"
     lines = [f"hone loop: {loop['topology']}, OSR {loop['osr']}, band {loop['band_hz'] / 1e3:.4g} kHz",
              f"  NTF zeros     +-{ntf['zero_frequency_hz'] / 1e3:.4g} kHz, radius {ntf['zero_radius']:.5f}, "
              f"{ntf['zero_share']:g} x omega_B/sqrt(3)",
-             f"  b/a1          {ntf['feedback_ratio']:.4f} (design {ntf['design_feedback_ratio']:g})",
+             f"  {ratio_name:<13} {ntf['feedback_ratio']:.4f} (design {ntf['design_feedback_ratio']:g})",
              "  coefficients  " + ", ".join(f"{name} {value:.4g}" for name, value in coefficients.items()),
              f"  quantizer     describing-function gain {ntf['quantizer_gain']:.3f}",
              "  NTF           (" + " ".join(f"{value:+.4g}" for value in ntf["numerator"]) + ") / ("
@@ -116,9 +150,14 @@ def summary(loop):
                      f"integrator2 {peak['integrator2_v']:.3f} V")
     lines.append(f"  integrator1   CS1 {first['CS1']} units, CI1 {first['CI1']} units, "
                  f"CG {first['CG_f'] * 1e15:.1f} fF")
-    lines.append(f"  integrator2   CS2 {second['CS2']} units, CB {second['CB']} units, "
-                 f"CI2 {second['CI2']} units")
+    lines.append("  integrator2   " + ", ".join(f"{name} {units} units" for name, units in second.items()))
     lines.append(f"  capacitors    {capacitors['units_per_side']} units of {unit_ff:g} fF per side")
+    if "adder" in loop:
+        adder = loop["adder"]
+        lines.append(f"  adder         Cu {adder['Cu']}, C1 {adder['C1']}, C2 {adder['C2']} units of "
+                     f"{adder['unit_f'] * 1e15:g} fF, reset in {adder['reset_phase']}, summing in "
+                     f"{adder['sum_phase']}, attenuation {adder['attenuation']:.4f} with "
+                     f"{adder['comparator_input_f'] * 1e15:g} fF of comparator input")
     return lines
 
 

@@ -1,4 +1,4 @@
-"""Loop study of the Boser-Wooley modulator."""
+"""Loop study of the Boser-Wooley and Silva-Steensgaard modulators."""
 
 import argparse
 import math
@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from hone import spec
-from hone.loop import simulate, spectrum, topology, zeros
+from hone.loop import command, simulate, spectrum, tone, topology, zeros
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "designs" / "modulator.toml"
+FEEDFORWARD_DESIGN = ROOT / "designs" / "feedforward.toml"
 PNG = ROOT / "doc" / "loop" / "sqnr_amplitude.png"
 
 OSR = 32
@@ -477,6 +478,133 @@ def window_section(arguments):
                   f">= {WINDOW_MARGIN_DB:g} dB"], rows)
 
 
+# Both loops after range scaling, and the feed-forward loop with 2 and 8 levels
+PEAK_LEVELS_DBFS = (-6, -3)
+TONE_PHASES = 4
+FEEDFORWARD_RUNS = 300
+FEEDFORWARD_SEED = 7
+# The multi-bit loop keeps the design's zeros over the denominator of (1-z^-1)^2, since the 1-bit
+# denominator gains 6.6 out of band and overloads 8 levels at -3 dBFS
+MULTIBIT_RATIO = 2.0
+
+
+@dataclass(frozen=True)
+class Variant:
+    """One loop of the feed-forward study, unscaled, with its quantizer levels."""
+
+    name: str
+    topology: str
+    feedback_ratio: float
+    resonator_gain: float
+    levels: int
+
+    def run(self, u, start=(0.0, 0.0), resonator=True):
+        g = self.resonator_gain if resonator else 0.0
+        if self.topology == "boser-wooley":
+            return simulate.boser_wooley(u, 1.0, 1.0, self.feedback_ratio, g, start, levels=self.levels)
+        return simulate.silva_steensgaard(u, 1.0, 1.0, self.feedback_ratio, 1.0, start, g=g, levels=self.levels)
+
+    def shaping(self, points):
+        """|NTF|^2 at each bin, at unit quantizer gain."""
+        gamma = self.resonator_gain
+        return tone.ntf_power_at_bins([1, -2, 1 + gamma], [1, self.feedback_ratio - 2,
+                                                           2 + gamma - self.feedback_ratio], points)
+
+
+def feedforward_variants(arguments):
+    gamma = zeros.resonator_gain(zeros.zero_angle(arguments.zero_share, OSR))
+    ratio = arguments.feedback_ratio
+    return (Variant("Boser-Wooley, 2 levels", "boser-wooley", ratio, gamma, 2),
+            Variant("feed-forward, 2 levels", "silva-steensgaard", ratio, gamma, 2),
+            Variant("feed-forward, 8 levels", "silva-steensgaard", ratio, gamma, 8),
+            Variant(f"feed-forward, 8 levels, r {MULTIBIT_RATIO:g}", "silva-steensgaard", MULTIBIT_RATIO, gamma, 8))
+
+
+def _phase_tone(points, signal_bin, amplitude, phase):
+    return amplitude * np.sin(2 * np.pi * (signal_bin * np.arange(points) / points + phase / TONE_PHASES))
+
+
+def feedforward_section(arguments):
+    """Both loops after range scaling, and the feed-forward loop's SQNR, scatter and loop-filter tone."""
+    # Scale and realise both design files as hone loop does
+    rows = []
+    for path in (DESIGN, FEEDFORWARD_DESIGN):
+        design = spec.load_design(path)
+        loop = command.design_loop(design)
+        coefficients, capacitors = loop["coefficients"], loop["capacitors"]
+        first = capacitors["integrator1"]
+        scaled = dict(coefficients)
+        feedback = f"b {scaled.pop('b'):.4g}" if "b" in scaled else f"c1 {scaled.pop('c1'):.4g}, c2 {scaled.pop('c2'):.4g}"
+        peaks = []
+        for level in PEAK_LEVELS_DBFS:
+            largest = np.zeros(2)
+            for phase in range(TONE_PHASES):
+                u = _phase_tone(LONG_POINTS, LONG_BIN, 10 ** (level / 20), phase)
+                if "c1" in coefficients:
+                    run = simulate.silva_steensgaard(u, coefficients["a1"], coefficients["a2"], coefficients["c1"],
+                                                     coefficients["c2"], g=coefficients["g"])
+                else:
+                    run = simulate.boser_wooley(u, coefficients["a1"], coefficients["a2"], coefficients["b"],
+                                                coefficients["g"])
+                largest = np.maximum(largest, np.abs(run.states).max(axis=0))
+            peaks += [f"{value * design.full_scale_v:.3f}" for value in largest]
+        rows.append([design.topology, f"{scaled['a1']:.4f}", f"{scaled['a2']:.4f}", f"{scaled['g']:.5f}", feedback,
+                     f"{first['CI1']}", f"{first['CI1'] * capacitors['unit_f'] * 1e12:.2f}", *peaks])
+        print(f"  {path.name} scaled and realised", flush=True)
+    print(f"both design files after range scaling, peaks of x1 and x2 in V over {TONE_PHASES} phases of a sine "
+          f"on bin {LONG_BIN} of {LONG_POINTS}, from rest")
+    _print_table(["loop", "a1", "a2", "g", "adder or DAC", "CI1 units", "CI1 pF per side",
+                  *(f"x{number} at {level} dBFS" for level in PEAK_LEVELS_DBFS for number in (1, 2))], rows)
+
+    # SQNR on the long frame, with and without the zeros
+    variants = feedforward_variants(arguments)
+    rows = []
+    for variant in variants:
+        figures = []
+        for resonator in (True, False):
+            values = [spectrum.sndr_db(variant.run(_phase_tone(LONG_POINTS, LONG_BIN, BENCH_AMPLITUDE, phase),
+                                                   resonator=resonator).bits, LONG_POINTS, LONG_BIN, OSR)
+                      for phase in range(TONE_PHASES)]
+            figures.append(float(np.mean(values)))
+        rows.append([variant.name, f"{figures[0]:.2f}", f"{figures[1]:.2f}", f"{figures[0] - figures[1]:+.2f}"])
+    print(f"SQNR at -6 dBFS on bin {LONG_BIN} of {LONG_POINTS}, Hann, mean of {TONE_PHASES} phases from rest, "
+          f"unscaled loops with r = {arguments.feedback_ratio:g} unless named")
+    _print_table(["loop", "with zeros, dB", "without zeros, dB", "zeros gain, dB"], rows)
+
+    # Scatter of the bench frame from random starts within each loop's own peaks
+    generator = np.random.default_rng(FEEDFORWARD_SEED)
+    unit_starts = generator.uniform(-1.0, 1.0, (FEEDFORWARD_RUNS, 2))
+    u = bench_input()
+    rows = []
+    for variant in variants:
+        peaks = np.abs(variant.run(simulate.tone(LONG_POINTS, LONG_BIN, BENCH_AMPLITUDE)).states).max(axis=0)
+        for resonator in (True, False):
+            values = [spectrum.sndr_db(variant.run(u, start * peaks, resonator).bits[BENCH_LEAD:], BENCH_FRAME,
+                                       BENCH_BIN, OSR) for start in unit_starts]
+            figures = scatter_statistics(values)
+            rows.append([variant.name, "on" if resonator else "off", f"{figures.mean:.2f}", f"{figures.sigma:.2f}",
+                         f"{figures.percentile_1:.2f}"])
+        print(f"  {variant.name}, {FEEDFORWARD_RUNS} bench frames", flush=True)
+    print(f"bench frame, {BENCH_LEAD} + {BENCH_FRAME} clocks at -6 dBFS on bin {BENCH_BIN}, {FEEDFORWARD_RUNS} "
+          f"random starts within each loop's peaks (seed {FEEDFORWARD_SEED})")
+    _print_table(["loop", "zeros", "mean, dB", "sigma, dB", "1st percentile, dB"], rows)
+
+    # Tone of the loop-filter input against the shaped noise at its own bin
+    rows = []
+    for variant in variants[1:]:
+        shaping = variant.shaping(LONG_POINTS)
+        for level in PEAK_LEVELS_DBFS:
+            worst = max(tone.check_filter_input(variant.run(_phase_tone(LONG_POINTS, LONG_BIN, 10 ** (level / 20),
+                                                                        phase)).filter_input,
+                                                shaping, LONG_BIN, OSR).over_floor_db
+                        for phase in range(TONE_PHASES))
+            rows.append([variant.name, f"{level}", f"{worst:+.2f}",
+                         "tone" if worst > tone.MARGIN_DB else "no tone"])
+    print(f"loop-filter input u - v, tone bin over the shaped noise at bin {LONG_BIN} of {LONG_POINTS}, the "
+          f"largest of {TONE_PHASES} phases, a tone above {tone.MARGIN_DB:g} dB")
+    _print_table(["loop", "level, dBFS", "over the floor, dB", "verdict"], rows)
+
+
 def _zero_share(text):
     value = float(text)
     if not 0 <= value < spec.ZERO_SHARE_MAX:
@@ -492,7 +620,7 @@ def _positive(text):
 
 
 SECTIONS = {"amplitude": amplitude_section, "scatter": scatter_section, "silva": silva_section,
-            "zeros": zeros_section, "window": window_section}
+            "zeros": zeros_section, "window": window_section, "feedforward": feedforward_section}
 
 
 def parser(design):
@@ -500,7 +628,8 @@ def parser(design):
         prog="python -m hone.loop.study",
         description="Behavioural study of the 1-bit Boser-Wooley loop: SQNR against amplitude, the "
                     "2048-point SNDR spread and the NTF choice, the Silva-Steensgaard loop-filter input, "
-                    "the zero gain and the rectangular window against Hann")
+                    "the zero gain, the rectangular window against Hann, and the feed-forward loop with "
+                    "2 and 8 levels")
     parser.add_argument("sections", nargs="+", choices=list(SECTIONS), metavar="SECTION",
                         help=f"one or more of {', '.join(SECTIONS)}")
     parser.add_argument("--png", type=Path, default=PNG,

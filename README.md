@@ -18,7 +18,7 @@ sign-off command `signoff`. HONE does not install `signoff`; the project needs i
 | Command | What it does |
 |---|---|
 | `make` | writes build/loop.json, builds the netlists and layouts of every cell and runs `signoff run signoff/modulator.toml` |
-| `make loop` | solves, places the NTF zeros and range-scales the loop into build/loop.json |
+| `make loop` | solves, places the NTF zeros and range-scales the loop into build/loop.json, and the feed-forward loop of designs/feedforward.toml into build/feedforward/loop.json |
 | `make build` | writes build/loop.json and every cell's netlist, layout, extracted netlist and merged netlist |
 | `make test` | builds the device tables, netlists and layouts, runs the tests and signoff, then prints the open items of signoff/pending |
 
@@ -37,7 +37,7 @@ Each stage reads files and writes files, so you can rerun one alone with `.venv/
 | Stage | Reads | Writes |
 |---|---|---|
 | `hone spec` | designs/modulator.toml, the limits file | a summary of the design, or an error naming the bad field (exit code 2) |
-| `hone loop` | designs/modulator.toml | build/loop.json with the coefficients, NTF, STF, integrator peaks and capacitor units, and a summary; exit code 2 for a bad field, 1 for a loop that cannot be scaled |
+| `hone loop` | designs/modulator.toml or designs/feedforward.toml | build/loop.json with the coefficients, NTF, STF, integrator peaks and capacitor units, and for the feed-forward loop its adder, and a summary; exit code 2 for a bad field, 1 for a loop that cannot be scaled |
 | `hone devices` | the kit's models | build/devices/, gm/Id tables of nfet_01v8 and pfet_01v8 at four corners |
 | `hone size` | the design, the rows of both OTAs in signoff/modulator.toml, the comparator_delay row of the limits file, build/devices/, build/loop.json | designs/modulator/sizes.toml (committed, generated), after the comparator and settle benches on the schematics |
 | `hone netlist` | the sizes | build/netlist/CELL.spice from the jinja2 templates in hone/netlist/templates |
@@ -90,6 +90,20 @@ it in the [loop] table of designs/modulator.toml.
 cap_mim_m3_1 units that keep each peak there and b/a1 within 5 % of the design's. CG is one smaller
 capacitor. The design file's values come from the loop study in doc/loop.md, which also holds the
 figures that `hone loop` prints for this design and the spread of the SNDR row's figure.
+
+designs/feedforward.toml holds the Silva-Steensgaard loop of the second phase, with the same sample
+rate, OSR, supply, swings and NTF rule. There feedback_ratio sets a1*c1 of the unscaled loop, which
+gives the denominator that b/a1 gives the Boser-Wooley loop. Its [adder] table, which only this
+topology has, sets the passive adder.
+
+| Key | Meaning |
+|---|---|
+| unit_f | unit capacitor of the adder, which Cu, c1*Cu and c2*Cu count in |
+| comparator_input_f | comparator input capacitance on the adder's common node |
+
+`hone loop --design designs/feedforward.toml --out build/feedforward/loop.json` writes the same keys
+as the Boser-Wooley file, with c1 and c2 in place of b, and the adder: its units, its phases (reset in
+P1, summing in P2) and its attenuation 1/(1 + c1 + c2 + Cp/Cu). doc/loop.md gives its figures.
 
 ## The OTA
 
@@ -288,10 +302,13 @@ review's quick StrongARM latch on the bench with its 5 fF loads. Buffered, it de
 times the review's figures at the four corners, since the bench steps 1 mV rather than 0.5 mV and
 counts to the later of D and DB. Unbuffered, it fails.
 
-Three cases fail on purpose and stand as listed misses (pytest xfail, strict). A rectangular window
+Five cases fail on purpose and stand as listed misses (pytest xfail, strict). A rectangular window
 reads no lower than Hann on the one frame of tests/test_loop_spectrum.py, although it does on average
 (doc/loop.md). The Silva-Steensgaard loop-filter input carries a trace of the tone that stands out on a
 65536-point frame, because the error of a 1-bit quantizer holds the tone (tests/test_loop_simulate.py).
+The same trace stands 34.7 dB over the shaped noise at the tone's own bin in the no-tone check, a limit
+of one bit, and with 8 levels the design's 1-bit denominator overloads at -3 dBFS and shows the tone
+17.8 dB over it (tests/test_loop_tone.py).
 The settle bench reads 0.023 % on the design review's capacitive integrator with a CMFB gain of 1, 2.1
 times the review's 0.011 %, of which the shorter P2E window explains about 1.4 times
 (tests/test_settle_review_case.py).

@@ -38,6 +38,7 @@ numpy's FFT uses one thread.
 | `.venv/bin/python -m hone.loop.study silva` | the tone in the loop-filter input | 4 runs from rest and 600 bench frames | 1 s |
 | `.venv/bin/python -m hone.loop.study zeros --zero-share 1.1 --feedback-ratio 2.2` | the zero gain from averaged and from single frames | 600 runs of 64 + 8 x 2048 clocks | 8 s |
 | `.venv/bin/python -m hone.loop.study window` | the SNDR of bench frames with a rectangular window against Hann | 600 bench frames | 1 s |
+| `.venv/bin/python -m hone.loop.study feedforward` | both loops after range scaling, the feed-forward loop's SQNR and scatter with 2 and 8 levels, and the tone of its loop-filter input | both design files through `hone loop`, 48 runs of 65536 clocks and 2400 bench frames | 15 s |
 
 The amplitude, zeros and window sections take the chosen NTF from the [loop] table of
 designs/modulator.toml unless you give `--zero-share` and `--feedback-ratio`. The processor times are those of the runs that made this page.
@@ -251,3 +252,111 @@ the specification allows 70 %.
 At the bench's tone the 1-bit quantizer has a describing-function gain of 7.93 (Delta-Sigma
 Converters Design, Lecture 9, section "Describing Function Analysis"). With that gain the linear model gives NTF = (1 - 2z^-1 + 1.004z^-2) /
 (1 - 0.6782z^-1 + 0.2922z^-2), which build/loop.json records with the STF.
+
+## The feed-forward loop
+
+The second phase builds on the Silva-Steensgaard loop with a passive adder, designs/feedforward.toml.
+It keeps the sample rate, OSR, supply, swings and NTF rule of designs/modulator.toml. Both integrators
+delay, integrator 1 takes a1*(u - v) - g*x2, integrator 2 takes a2*x1, and the adder gives the
+quantizer y = u + c1*x1 + c2*x2 (Delta-Sigma Converters Design, Lecture 9, section "The
+Silva-Steensgaard Structure"). The NTF numerator is 1 - 2z^-1 + (1 + a2*g)z^-2, the same zeros as the
+Boser-Wooley loop, and the STF is exactly 1. The denominator follows the Boser-Wooley rule, so
+a1*c1 = r and a1*a2*c2 = 1 at unit quantizer gain. The unscaled loop is a1 = a2 = 1, c1 = 2.2, c2 = 1,
+g = gamma, and with r = 2 and gamma = 0 it is the FIR loop c1 = 2, c2 = 1.
+hone.loop.topology.solve_silva_steensgaard solves it, and tests/test_loop_feedforward.py proves the NTF
+and STF with sympy for any a1 and a2, for the FIR loop and for the realised loop, and checks them
+against the impulse responses of the difference equations.
+
+### Range scaling and the adder
+
+`hone loop --design designs/feedforward.toml --out build/feedforward/loop.json` (part of `make loop`)
+takes the peaks over the same -3 dBFS sines and DC inputs as the Boser-Wooley loop, with c1 moved over
+the same 6 % in place of b, since a1*c1 sets the first denominator coefficient as a2*b does there. It
+then takes the fewest whole units of each integrator and the fewest adder units whose c1 and c2 lie
+within 5 %.
+
+`.venv/bin/python -m hone.loop.study feedforward` scales both design files as `hone loop` does and
+runs each realised loop from rest on four phases of a sine on bin 223 of 65536.
+
+| Loop | a1 | a2 | g | DAC or adder | CI1 per side | x1 at -6 dBFS | x2 at -6 dBFS | x1 at -3 dBFS | x2 at -3 dBFS |
+|---|---|---|---|---|---|---|---|---|---|
+| Boser-Wooley | 0.1538 | 0.5 | 0.00780 | b = 0.3333 | 52 units, 2.76 pF | 0.379 V | 0.277 V | 0.439 V | 0.401 V |
+| Silva-Steensgaard | 0.2759 | 0.3333 | 0.01169 | c1 = 8, c2 = 11 | 29 units, 1.54 pF | 0.417 V | 0.240 V | 0.415 V | 0.339 V |
+
+The feed-forward loop takes CS1 8 units over CI1 29, CS2 1 unit over CI2 3, and CG 18.0 fF, 41 units of
+53 fF per side against 70 for the Boser-Wooley loop. Its a1*c1 is 2.2069 and its a1*a2*c2 is 1.0115.
+
+| Adder | Value |
+|---|---|
+| unit | 27 fF, a 3.5 um x 3.5 um cap_mim_m3_1 (design file) |
+| Cu, C1, C2 | 1, 8 and 11 units, 27, 216 and 297 fF |
+| phases | reset in P1, summing in P2, so the comparator latches the complete sum at the rise of P1 |
+| comparator input | 15 fF (design file) |
+| attenuation 1/(1 + c1 + c2 + Cp/Cu) | 0.0486 |
+
+tests/test_loop_feedforward.py::test_attenuation_against_a_transient_of_the_adder resets the adder's
+common node in ngspice, steps the bottom plates by 100 mV, 30 mV and -20 mV, and reads 5.8378 mV on
+the common node, 0.0486 times y = 120 mV.
+
+### Levels, zeros and the scatter
+
+hone.loop.simulate runs both loops with a quantizer of any number of levels from -1 to +1. The feed-
+forward SQNR with the zeros matches pydsm's simulateDSM on the same NTF at one point
+(tests/test_loop_simulate.py, 65536 points, bin 223, mean of eight phases): 58.53 dB against 58.49 dB
+with 2 levels at -6 dBFS, and 76.36 dB against 76.31 dB with 8 levels at -8 dBFS, the level below
+which 8 levels do not overload.
+
+The design's denominator gains 6.6 out of band at unit quantizer gain. That suits the 1-bit loop,
+whose quantizer gain is about 0.6, but it overloads 8 levels from about -6 dBFS up. The study therefore
+also runs the 8-level loop with r = 2, the design's zeros over the denominator of (1-z^-1)^2, which
+gains 4 out of band. From the same study run:
+
+| Loop | SQNR with zeros | Without zeros | Gain of the zeros |
+|---|---|---|---|
+| Boser-Wooley, 2 levels | 58.86 dB | 54.92 dB | 3.94 dB |
+| feed-forward, 2 levels | 58.64 dB | 55.43 dB | 3.21 dB |
+| feed-forward, 8 levels | 78.20 dB | 75.03 dB | 3.18 dB |
+| feed-forward, 8 levels, r = 2 | 78.33 dB | 75.17 dB | 3.16 dB |
+
+These are means over four phases at -6 dBFS on bin 223 of 65536, from rest. The 2048-point bench
+frame (64 + 2048 clocks at -6 dBFS on bin 7) from 300 random starts within each loop's own peaks
+(seed 7) scatters as follows.
+
+| Loop | Zeros | Mean | Sigma | 1st percentile |
+|---|---|---|---|---|
+| Boser-Wooley, 2 levels | on | 59.59 dB | 1.50 dB | 56.29 dB |
+| Boser-Wooley, 2 levels | off | 54.93 dB | 1.72 dB | 51.38 dB |
+| feed-forward, 2 levels | on | 59.54 dB | 1.48 dB | 56.11 dB |
+| feed-forward, 2 levels | off | 55.17 dB | 1.65 dB | 51.18 dB |
+| feed-forward, 8 levels | on | 79.20 dB | 1.40 dB | 75.82 dB |
+| feed-forward, 8 levels | off | 74.87 dB | 1.76 dB | 71.29 dB |
+| feed-forward, 8 levels, r = 2 | on | 79.16 dB | 1.51 dB | 75.52 dB |
+| feed-forward, 8 levels, r = 2 | off | 75.08 dB | 1.68 dB | 71.53 dB |
+
+With one bit the feed-forward loop gives the Boser-Wooley figures, so its gain lies in swing and
+capacitor area, not in SNDR.
+
+### No tone in the loop-filter input
+
+The check of hone.loop.tone divides the spectrum of u - v by |NTF|^2, takes the median of 32 bins on
+each side of the tone over ln 2 as the floor, and multiplies that back by |NTF|^2 at the tone's own
+bin. The tone's bin holds a tone when it stands more than 10 dB over that shaped floor. A bin of
+Gaussian noise lies 10 dB over its mean in exp(-10) of frames, about one in 22000. An in-band median or
+the highest in-band bin would lie up to 12 dB per octave higher near the band edge and pass a loop with
+a tone. tests/test_loop_tone.py tests the check on synthetic spectra: a tone 1 dB either side of the
+margin, and one 11 dB below the band-edge bins that stands 15.7 dB over its own floor and counts as a
+tone.
+
+From the same study run, the largest of four phases, on bin 223 of 65536:
+
+| Loop | -6 dBFS | -3 dBFS |
+|---|---|---|
+| feed-forward, 2 levels | +34.98 dB, tone | +40.26 dB, tone |
+| feed-forward, 8 levels | +5.74 dB, no tone | +19.84 dB, tone |
+| feed-forward, 8 levels, r = 2 | +5.36 dB, no tone | +0.84 dB, no tone |
+
+With 8 levels and r = 2 the loop-filter input holds no tone at -6 and -3 dBFS
+(tests/test_loop_tone.py::test_multibit_feedforward_filter_input_holds_no_tone). With one bit it
+holds one, because the quantizer error carries the tone at about -1.6 dBc. That is a limit of one bit,
+and the test stands as a listed miss. The design's denominator with 8 levels at -3 dBFS overloads on
+439 samples of 65536, and its test stands as a listed miss too.
