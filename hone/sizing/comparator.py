@@ -21,11 +21,13 @@ NOISE_CORNERS = ("tt", "ss_hot", "ff_cold")
 # wider than this target needs would kick integrator 2 harder at every clock edge.
 OFFSET_SIGMA_V = 10e-3
 INPUT_STEP_V = 1e-3
+# Draw every device at the least length, since the decision time and not the gain sets the sizes
 LENGTH_UM = 0.15
 INPUT_FINGER_UM = 2.0
 INPUT_FINGERS = (2, 4, 6, 8, 12, 16)
 DUMMY_FINGERS = 2
 LATCH_WIDTHS_UM = (1.0, 1.5, 2.0, 3.0, 4.0)
+# Sample each pair size 40 times, which holds a sigma to about 11 %
 MISMATCH_PAIRS = 40
 MISMATCH_SEED = 1
 # Small devices whose size no budget sets: the resets have the whole reset phase, and the
@@ -40,7 +42,10 @@ FIXED = {
 # The comparator bench's load on D and DB
 OUTPUT_LOAD_F = 50e-15
 BOLTZMANN = 1.380649e-23
+# Read the white density at 1 GHz, far above the flicker corner of the small input pair
 NOISE_FREQUENCY_HZ = 1e9
+# Hold the pair's drains 0.3 V below VDDD, midway through the fall by Vthn that integration lasts
+DRAIN_DROP_V = 0.3
 FIGURES = ("threshold_mv", "delay_up_ns", "delay_down_ns", "delay_ns", "kickback_mv", "current_ua")
 
 
@@ -227,7 +232,7 @@ def input_noise(corner, devices_table, vcm, integrate_s, folder):
     The source drives INP up and INN down by its value, so the differential density is twice the
     density referred to it. An integration over T passes white noise in a bandwidth of 1/(2 T).
     """
-    values = ngspice.run(noise_deck(corner, devices_table, vcm, corner.vdd - 0.3), folder, name="noise")
+    values = ngspice.run(noise_deck(corner, devices_table, vcm, corner.vdd - DRAIN_DROP_V), folder, name="noise")
     for name in ("gm_pair", "input_density"):
         if name not in values or not math.isfinite(values[name]) or values[name] <= 0:
             raise SizingError(f"{folder}: the noise run printed no usable {name}")
