@@ -122,13 +122,6 @@ def test_scaled_peaks_sit_on_their_targets(design):
     assert second.value == pytest.approx(target2, rel=0.01)
 
 
-def test_loop_meets_the_swing_targets(loop):
-    for name in ("integrator1", "integrator2"):
-        peak = loop["swing"][name]
-        print(f"{name}: {peak['peak_v']:.4f} V, {peak['share']:.2%} of {peak['ota_swing_v']} V")
-        assert 0 < peak["share"] <= 0.6
-
-
 def test_loop_against_hand_figures(loop):
     coefficients, capacitors, adder = loop["coefficients"], loop["capacitors"], loop["adder"]
     first, second = capacitors["integrator1"], capacitors["integrator2"]

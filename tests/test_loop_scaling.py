@@ -214,7 +214,9 @@ def test_no_capacitor_set_fails(design):
 
 # The loop file
 
-def test_loop_meets_the_swing_targets(loop):
+@pytest.mark.parametrize("path", [DESIGN, ROOT / "designs" / "feedforward.toml"], ids=["boser-wooley", "feedforward"])
+def test_loop_meets_the_swing_targets(path):
+    loop = command.design_loop(spec.load_design(path))
     for name in ("integrator1", "integrator2"):
         peak = loop["swing"][name]
         print(f"{name}: {peak['peak_v']:.4f} V, {peak['share']:.2%} of {peak['ota_swing_v']} V")
