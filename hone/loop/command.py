@@ -38,15 +38,10 @@ def design_loop(design):
     # Linearise the quantizer at the bench's tone
     gain = scaling.quantizer_gain(a1, a2, b, g, gain_input())
     transfer = topology.boser_wooley(*(sympy.Float(value) for value in (a1, gain * a2, b, g / gain)))
-    loop = common(design, transfer, table, gain)
+    loop = common(design, transfer, table, gain, a2 * g, b / a1)
     loop["coefficients"] = {"a1": a1, "a2": a2, "b": b, "g": g}
-    loop["ntf"].update(zero_radius=zeros.zero_radius(a2 * g), resonator_gain=a2 * g, feedback_ratio=b / a1)
-    loop["capacitors"] = {
-        "unit_f": scaling.UNIT_CAPACITOR_F,
-        "integrator1": {"CS1": capacitors.cs1, "CI1": capacitors.ci1, "CG_f": capacitors.cg_f},
-        "integrator2": {"CS2": capacitors.cs2, "CB": capacitors.cb, "CI2": capacitors.ci2},
-        "units_per_side": capacitors.units,
-    }
+    loop["capacitors"] = capacitor_units(capacitors, {"CS2": capacitors.cs2, "CB": capacitors.cb,
+                                                      "CI2": capacitors.ci2})
     return loop
 
 
@@ -59,16 +54,10 @@ def feedforward_loop(design):
     gain = scaling.feedforward_quantizer_gain(a1, a2, c1, c2, g, gain_input())
     transfer = topology.silva_steensgaard(*(sympy.Float(value) for value in (a1, a2, c1, c2, g)),
                                           gain=sympy.Float(gain))
-    loop = common(design, transfer, table, gain)
+    loop = common(design, transfer, table, gain, a2 * g, a1 * c1)
     loop["coefficients"] = {"a1": a1, "a2": a2, "c1": c1, "c2": c2, "g": g}
-    loop["ntf"].update(zero_radius=zeros.zero_radius(a2 * g), resonator_gain=a2 * g, feedback_ratio=a1 * c1)
     adder = capacitors.adder
-    loop["capacitors"] = {
-        "unit_f": scaling.UNIT_CAPACITOR_F,
-        "integrator1": {"CS1": capacitors.cs1, "CI1": capacitors.ci1, "CG_f": capacitors.cg_f},
-        "integrator2": {"CS2": capacitors.cs2, "CI2": capacitors.ci2},
-        "units_per_side": capacitors.units,
-    }
+    loop["capacitors"] = capacitor_units(capacitors, {"CS2": capacitors.cs2, "CI2": capacitors.ci2})
     loop["adder"] = {
         "unit_f": design.adder.unit_f,
         "Cu": adder.cu, "C1": adder.c1, "C2": adder.c2,
@@ -79,8 +68,16 @@ def feedforward_loop(design):
     return loop
 
 
-def common(design, transfer, table, gain):
-    """The keys that both loops write: the design, the NTF and STF at the quantizer gain, and the peaks."""
+def capacitor_units(capacitors, second):
+    """The capacitors key of the loop file, with integrator 2's units SECOND."""
+    return {"unit_f": scaling.UNIT_CAPACITOR_F,
+            "integrator1": {"CS1": capacitors.cs1, "CI1": capacitors.ci1, "CG_f": capacitors.cg_f},
+            "integrator2": second, "units_per_side": capacitors.units}
+
+
+def common(design, transfer, table, gain, resonator, feedback_ratio):
+    """The keys that both loops write: the design, the NTF and STF at the quantizer gain, the
+    realised resonator gain a2*g and feedback ratio, and the peaks."""
     plan = design.loop
     angle = zeros.zero_angle(plan.zero_share, design.osr)
     first, second = scaling.largest(table)
@@ -112,6 +109,9 @@ def common(design, transfer, table, gain):
             "zero_frequency_hz": angle / (2 * math.pi) * design.sample_rate_hz,
             "design_resonator_gain": zeros.resonator_gain(angle),
             "design_feedback_ratio": plan.feedback_ratio,
+            "zero_radius": zeros.zero_radius(resonator),
+            "resonator_gain": resonator,
+            "feedback_ratio": feedback_ratio,
             "quantizer_gain": gain,
             "numerator": [float(value) for value in ntf[0]],
             "denominator": [float(value) for value in ntf[1]],

@@ -30,18 +30,14 @@ def size_ota(cell, budget, design, tables, corners, runs):
     print(f"hone size: trimming the cascode bias of {cell} at tt")
     sizes.predicted.update(ota.trim_bias(sizes, corners["tt"], tables, runs / cell))
     sizes.predicted.update(ota.predict(sizes, tables, budget, design, corners, runs / cell))
-    for name, device in sizes.devices.items():
-        print(f"  {name:<5} {device['type']:<10} W {device['w']:8.2f} um  L {device['l']:.2f} um  "
-              f"nf {device['nf']}")
+    print("\n".join(ota.device_rows(sizes.devices, 5)))
     for name, value in sizes.predicted.items():
         print(f"  predicted {name} = {value:.4g}")
     return sizes
 
 
 def print_switches(switch_sizes):
-    for name, device in switch_sizes.devices.items():
-        print(f"  {name:<7} {device['type']:<10} W {device['w']:8.2f} um  L {device['l']:.2f} um  "
-              f"nf {device['nf']}")
+    print("\n".join(ota.device_rows(switch_sizes.devices, 7)))
     print("\n".join(switches.summary(switch_sizes)))
 
 

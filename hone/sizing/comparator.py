@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hone import benches, netlist, ngspice
-from hone.sizing.ota import SizingError
+from hone.sizing.ota import SizingError, device_rows, device_table
+from hone.sizing.settling import read_figures
 
 CELL = "dsm_comparator"
 ROW = "comparator_delay"
@@ -245,13 +246,8 @@ def input_noise(corner, devices_table, vcm, integrate_s, folder):
 # The bench on the schematic
 
 def bench_figures(values, where):
-    found = {}
-    for name in FIGURES:
-        value = values.get(name)
-        if value is None or not math.isfinite(value):
-            raise SizingError(f"{where}: the comparator bench printed no usable {name}")
-        found[name] = value
-    return found
+    """The comparator bench's figures."""
+    return read_figures(values, FIGURES, "comparator", where)
 
 
 def run_bench(devices_table, corner, folder):
@@ -352,8 +348,7 @@ def size(design, limits, tables, corners, folder):
 
 def summary(sizes):
     """Lines with the devices, the predicted delay at 1 mV and the offset sigma."""
-    result = [f"  {name:<6} {entry['type']:<10} W {entry['w']:8.2f} um  L {entry['l']:.2f} um  nf {entry['nf']}"
-              for name, entry in sizes.devices.items()]
+    result = device_rows(sizes.devices, 6)
     predicted = sizes.predicted
     for name in REPORT_CORNERS:
         line = f"  {CELL} at {name:<8} predicted delay at 1 mV {predicted[f'delay_ns_{name}']:.3f} ns"
@@ -368,10 +363,7 @@ def summary(sizes):
 
 def lines(sizes):
     """The tables of the comparator in the sizes file."""
-    result = [f"[{CELL}.devices]"]
-    for name, entry in sizes.devices.items():
-        result.append(f'{name} = {{ type = "{entry["type"]}", w = {entry["w"]:.2f}, l = {entry["l"]:.2f}, '
-                      f'nf = {entry["nf"]} }}')
+    result = device_table(CELL, sizes.devices)
     result += ["", "# Figures predicted from the device tables, the mismatch run and the bench on the schematic",
                f"[{CELL}.predicted]"]
     result += [f"{name} = {value:.6g}" for name, value in sizes.predicted.items()]

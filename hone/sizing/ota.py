@@ -350,14 +350,24 @@ def load_tables(folder, corners):
             for corner in corners}
 
 
+def device_table(cell, devices):
+    """The [CELL.devices] table of the sizes file."""
+    return [f"[{cell}.devices]"] + [f'{name} = {{ type = "{device["type"]}", w = {device["w"]:.2f}, '
+                                    f'l = {device["l"]:.2f}, nf = {device["nf"]} }}'
+                                    for name, device in devices.items()]
+
+
+def device_rows(devices, width):
+    """Printed rows of DEVICES, the names WIDTH characters wide."""
+    return [f"  {name:<{width}} {device['type']:<10} W {device['w']:8.2f} um  L {device['l']:.2f} um  "
+            f"nf {device['nf']}" for name, device in devices.items()]
+
+
 def lines(cell, sizes):
     """The tables of one OTA in the sizes file."""
     result = [f"[{cell}]"]
     result += [f"{name} = {value:.6g}" for name, value in sizes.currents.items()]
-    result += ["", f"[{cell}.devices]"]
-    for name, device in sizes.devices.items():
-        result.append(f'{name} = {{ type = "{device["type"]}", w = {device["w"]:.2f}, '
-                      f'l = {device["l"]:.2f}, nf = {device["nf"]} }}')
+    result += ["", *device_table(cell, sizes.devices)]
     result += ["", "# Figures predicted from the gm/Id tables, for the record", f"[{cell}.predicted]"]
     result += [f"{name} = {value:.6g}" for name, value in sizes.predicted.items()]
     return result

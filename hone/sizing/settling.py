@@ -17,17 +17,22 @@ FIGURES = ("error_pct", *(f"{name}{number}_{unit}" for number in INTEGRATORS
                                              ("step", "v"))))
 
 
-def figures(values, where):
-    """The settle bench's figures, or SizingError for one that is missing or not a finite number."""
+def read_figures(values, names, bench, where):
+    """The figures NAMES of a bench's run, or SizingError for one that is missing or not a finite number."""
     found = {}
-    for name in FIGURES:
+    for name in names:
         value = values.get(name)
         if value is None:
-            raise SizingError(f"{where}: the settle bench printed no {name}")
+            raise SizingError(f"{where}: the {bench} bench printed no {name}")
         if not math.isfinite(value):
-            raise SizingError(f"{where}: the settle bench printed {name} = {value}")
+            raise SizingError(f"{where}: the {bench} bench printed {name} = {value}")
         found[name] = value
     return found
+
+
+def figures(values, where):
+    """The settle bench's figures."""
+    return read_figures(values, FIGURES, "settle", where)
 
 
 def predict(sizes_text, corners, folder, names=CORNERS):

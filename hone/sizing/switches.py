@@ -6,7 +6,7 @@ from pathlib import Path
 
 from hone import netlist, ngspice
 from hone.sizing.capacitors import toml_value
-from hone.sizing.ota import SizingError
+from hone.sizing.ota import SizingError, device_table
 
 LENGTH_UM = 0.15
 MAX_FINGER_UM = 5.0
@@ -297,11 +297,7 @@ def size(design, capacitors, corners, folder, steps=STEPS, cell=FIRST):
 
 def device_lines(sizes, cell=FIRST):
     """The [CELL.devices] table."""
-    lines = [f"[{cell}.devices]"]
-    for name, kit_device in sizes.devices.items():
-        lines.append(f'{name} = {{ type = "{kit_device["type"]}", w = {kit_device["w"]:.2f}, '
-                     f'l = {kit_device["l"]:.2f}, nf = {kit_device["nf"]} }}')
-    return lines
+    return device_table(cell, sizes.devices)
 
 
 def budget_lines(sizes):
