@@ -23,7 +23,7 @@ REVIEW_ERROR_PCT = 0.011
 REVIEW_RINGING_PCT = (0.17, 0.6)
 REVIEW_HALVED_TAIL_PCT = 0.51
 FACTOR = 2
-FIGURES = ("error1_pct", "common_mode1_mv", "summing1_mv", "step1_v")
+FIGURES = ("error1_pct", "common_mode1_mv", "summing1_mv", "step1_up_v")
 
 
 def corners():
@@ -80,17 +80,12 @@ def test_bench_step_is_the_reviews(gain_1):
     bottom_plate_step = STEP_SHARE * FULL_SCALE / 2 + FULL_SCALE / 2
     output_step = 2 * SAMPLING_PF / INTEGRATING_PF * bottom_plate_step
     print(f"bottom-plate step {bottom_plate_step:.4f} V against the review's {REVIEW_STEP_V} V, "
-          f"output step {gain_1['step1_v']:.5f} V against {output_step:.5f} V by charge")
+          f"output step {gain_1['step1_up_v']:.5f} V against {output_step:.5f} V by charge")
     assert bottom_plate_step == pytest.approx(REVIEW_STEP_V, abs=0.005)
-    assert gain_1["step1_v"] == pytest.approx(output_step, rel=0.01)
+    assert gain_1["step1_up_v"] == pytest.approx(output_step, rel=0.01)
 
 
-@pytest.mark.parametrize("case", [
-    pytest.param("gain_1", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the bench reads 0.0233 % at gain 1, 2.1 times the review's 0.011 %; the shorter "
-        "window of 17.4 ns explains about 1.4 times at a linear time constant of 1.6 ns"))),
-    "gain_half",
-])
+@pytest.mark.parametrize("case", ["gain_1", "gain_half"])
 def test_settling_with_a_stable_common_mode(case, request):
     # Expect slightly larger errors than the review's, since the bench reads at the end of P2E, about
     # 17.4 ns after the step rather than 18 ns

@@ -12,9 +12,10 @@ BUDGET_PCT = 0.05
 CORNERS = ("ss_hot", "tt", "ff_cold", "ss_cold")
 CELLS = ("dsm_ota", "dsm_ota2", "dsm_integrator1", "dsm_integrator2")
 INTEGRATORS = ("1", "2")
+DIRECTIONS = ("up", "down")
 FIGURES = ("error_pct", *(f"{name}{number}_{unit}" for number in INTEGRATORS
-                          for name, unit in (("error", "pct"), ("common_mode", "mv"), ("summing", "mv"),
-                                             ("step", "v"))))
+                          for name, unit in (("error", "pct"), ("common_mode", "mv"), ("summing", "mv"))),
+           *(f"step{number}_{direction}_v" for number in INTEGRATORS for direction in DIRECTIONS))
 
 
 def read_figures(values, names, bench, where):

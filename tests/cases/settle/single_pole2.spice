@@ -1,9 +1,9 @@
 * Ideal stand-in for dsm_integrator2 with a single-pole step, to check the settle bench by hand
 * P1 tracks the differential input on a hold node. While P2E is above half of 1.8 V the output state
-* moves toward standin_gain2 times the held input through resistance into capacitance, and holds otherwise.
-* Set the time constant and the gain by later global .params standin_tau2 and standin_gain2, which a .param
-* inside the subcircuit would shadow.
-.param standin_tau2=2.5n standin_gain2=0.5
+* moves toward standin_gain2 times a positive held input with the time constant standin_tau2, or toward
+* standin_gain2_down times a negative one with standin_tau2_down, and holds otherwise.
+* Set them by later global .params, which a .param inside the subcircuit would shadow.
+.param standin_tau2=2.5n standin_gain2=0.5 standin_tau2_down=2.5n standin_gain2_down=0.5
 .subckt dsm_integrator2 INP INN OUTP OUTN VREFP VREFN VCM VCMI IBIAS P1 P1_B P1E P2 P2_B P2E
 + P2D P2D_B P2DB P2DB_B VDDA VSS
 * Keep the capacitors large, so the simulator's gmin of 1e-12 S leaks no visible charge
@@ -13,9 +13,14 @@
 einput input VSS INP INN 1
 strack input held P1 VSS ideal
 chold held VSS 10p
-* move the state toward the target in P2E
-etarget target VSS held VSS {standin_gain2}
-rcharge target charging {standin_tau2/capacitance}
+* move the state toward the target of the held input's sign in P2E
+.model sign sw vt=1m vh=0 ron=1m roff=1e15
+etargetup targetup VSS held VSS {standin_gain2}
+rup targetup up {standin_tau2/capacitance}
+sup up charging held VSS sign
+etargetdown targetdown VSS held VSS {standin_gain2_down}
+rdown targetdown down {standin_tau2_down/capacitance}
+sdown down charging VSS held sign
 scharge charging state P2E VSS ideal
 cstate state VSS {capacitance}
 eoutp OUTP VSS vol='v(VCM) + v(state)/2'

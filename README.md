@@ -210,18 +210,24 @@ and the P2 path may take 2 kOhm, since CS2 and CB hold half the capacitance of C
 
 The settle bench, benches/settle.sp, holds both integrators and drives them from ideal clocks with the
 planned timing at ss_hot, so P2E is high for 17.4 ns. Each gets the largest step of its own input while
-its DAC adds full scale. Integrator 1's input goes to +0.707 of full scale, and integrator 2's input
-goes to the peak of x1 that the behavioural loop gives (0.4394 V differential, `x1_peak`). The bench
-reads both outputs at the end of P2E and repeats with P2 held ten periods longer for the settled
-values. It prints the figures below, and a missing or zero step voids the run.
+its DAC adds full scale, once up and once down. For the step up integrator 1's input goes to +0.707 of
+full scale with D low, and integrator 2's input goes to the peak of x1 that the behavioural loop gives
+(0.4394 V differential, `x1_peak`). The step down takes the opposite input with D high. For each
+direction the bench reads both outputs at the end of P2E and repeats with P2 held ten periods longer for
+the settled values. It prints the figures below, and a missing or zero step in either direction voids
+the run.
 
 | Figure | Meaning |
 |---|---|
-| error1_pct, error2_pct | settling error of each integrator, as a share of its own step |
-| error_pct | the worse of the two |
-| common_mode1_mv, common_mode2_mv | each output common mode off VCM at the end of P2E |
-| summing1_mv, summing2_mv | each pair of summing nodes off VCMI, the larger side |
-| step1_v, step2_v | each settled output step |
+| error1_up_pct, error1_down_pct, error2_up_pct, error2_down_pct | settling error of each integrator in each direction, as a share of its own step |
+| error1_pct, error2_pct | the worse direction of each integrator |
+| error_pct | the worse of the two integrators |
+| common_mode1_mv, common_mode2_mv | each output common mode off VCM at the end of P2E, the worse direction |
+| summing1_mv, summing2_mv | each pair of summing nodes off VCMI, the larger side and the worse direction |
+| step1_up_v, step1_down_v, step2_up_v, step2_down_v | each settled output step |
+
+The bench also prints the common-mode and summing-node figures of each direction, with `_up` and
+`_down` in their names.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -302,15 +308,16 @@ review's quick StrongARM latch on the bench with its 5 fF loads. Buffered, it de
 times the review's figures at the four corners, since the bench steps 1 mV rather than 0.5 mV and
 counts to the later of D and DB. Unbuffered, it fails.
 
-Five cases fail on purpose and stand as listed misses (pytest xfail, strict). A rectangular window
+Four cases fail on purpose and stand as listed misses (pytest xfail, strict). A rectangular window
 reads no lower than Hann on the one frame of tests/test_loop_spectrum.py, although it does on average
 (doc/loop.md). The Silva-Steensgaard loop-filter input carries a trace of the tone that stands out on a
 65536-point frame, because the error of a 1-bit quantizer holds the tone (tests/test_loop_simulate.py).
 The same trace stands 34.7 dB over the shaped noise at the tone's own bin in the no-tone check, a limit
 of one bit, and with 8 levels the design's 1-bit denominator overloads at -3 dBFS and shows the tone
 17.8 dB over it (tests/test_loop_tone.py).
-The settle bench reads 0.023 % on the design review's capacitive integrator with a CMFB gain of 1, 2.1
-times the review's 0.011 %, of which the shorter P2E window explains about 1.4 times
-(tests/test_settle_review_case.py).
+
+tests/test_settle_review_case.py runs the settle bench on the design review's capacitive integrator.
+With a CMFB gain of 1 it reads 0.021 % at ss_hot, 1.9 times the review's 0.011 %, since the bench
+reads at the end of P2E, 17.4 ns after the step rather than 18 ns.
 
 `.venv/bin/python benches/loop_speed.py` prints the time of the behavioural loops on 65536 samples.
