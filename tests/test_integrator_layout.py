@@ -101,7 +101,7 @@ def test_the_arrays_and_the_ota_are_placed(cell, tcl):
     for name, turn, x, y, instance in placed:
         print(f"{cell} {instance}: {name} turned {turn or 0} at {x} {y}")
     cells = sorted(name for name, *_ in placed)
-    expected = [design.ota, design.main, design.cmfb] + ([design.resonator_cell] if design.resonator else [])
+    expected = [design.ota, design.main, design.cmfb, *design.resonator_cells]
     assert cells == sorted(expected)
     # No shape of the OTA is copied into the top cell
     assert "sky130::sky130_fd_pr__pfet_01v8 MP1" not in tcl
@@ -115,16 +115,21 @@ def test_bottom_plates_climb_onto_their_buses(cell, tcl):
             found = f"# Collect {net} under the main array and climb onto its bus" in tcl
             print(f"{cell}: {net} collected and climbing: {found}")
             assert found, net
+        if design.resonator:
+            net = integrator.side_nets(side)["resonator"]
+            found = f"# Collect {net} under its resonator array and climb onto its bus" in tcl
+            print(f"{cell}: {net} collected and climbing onto its resonator array: {found}")
+            assert found, net
 
 
 def test_array_plans_are_common_centroid(cell):
     sizes = load_sizes(SIZES)
     units = {name: table["units"] for name, table in sizes[cell]["capacitors"].items() if "units" in table}
     requests = integrator.array_requests(sizes, cell)
-    for name, counts, nets, unit, order in requests:
+    for name, counts, nets, unit, arrangement in requests:
         plan = mim.plan(counts)
         found = mim.problems(plan)
-        print(f"{name}: {plan.rows} x {plan.columns}, unit {unit} um, lanes {order}, problems {found}")
+        print(f"{name}: {plan.rows} x {plan.columns}, unit {unit} um, {arrangement}, problems {found}")
         print(plan.text())
         assert found == []
         ring = [plan.grid[row][column] for row in range(plan.rows) for column in range(plan.columns)
@@ -139,19 +144,17 @@ def test_array_plans_are_common_centroid(cell):
             print(f"  {capacitor}: {count} units, centroid {centroid}, array centre {plan.centre}")
         assert set(nets) == set(counts)
     design = integrator.DESIGNS[cell]
-    assert [request[0] for request in requests] == [design.main, design.cmfb] + (
-        [design.resonator_cell] if design.resonator else [])
-    if design.resonator:
-        resonator = requests[2]
+    assert [request[0] for request in requests] == [design.main, design.cmfb, *design.resonator_cells]
+    for resonator in requests[2:]:
         table = sizes[cell]["capacitors"][design.resonator]
-        print(f"resonator unit {resonator[3]} um, {design.resonator} {table}")
+        print(f"{resonator[0]}: unit {resonator[3]} um, {design.resonator} {table}")
         assert resonator[3] == table["w"]
 
 
 def test_second_main_array_joins_the_schematic_plates():
     sizes = load_sizes(SIZES)
-    _, counts, nets, _, order = integrator.array_requests(sizes, "dsm_integrator2")[0]
-    print(f"dsm_integrator2 main array: {nets}, lanes {order}")
+    _, counts, nets, _, arrangement = integrator.array_requests(sizes, "dsm_integrator2")[0]
+    print(f"dsm_integrator2 main array: {nets}, {arrangement}")
     assert nets == {"CS2P": ("TOPP", "BOTTOMP"), "CS2N": ("TOPN", "BOTTOMN"), "CBP": ("TOPP", "DACP"),
                     "CBN": ("TOPN", "DACN"), "CI2P": ("SUMN", "OUTP"), "CI2N": ("SUMP", "OUTN")}
     schematic = render("dsm_integrator2", sizes)
@@ -233,9 +236,8 @@ def test_magic_writes_the_gds_and_leaves_the_placed_cells_alone(tmp_path):
         print(f"{cell}: {gds.name} has {gds.stat().st_size} bytes")
         assert gds in written
         assert gds.stat().st_size > 100000
-        for name in (design.main, design.cmfb, design.resonator_cell):
-            if name:
-                assert (tmp_path / "layout" / f"{name}.mag").is_file(), name
+        for name in (design.main, design.cmfb, *design.resonator_cells):
+            assert (tmp_path / "layout" / f"{name}.mag").is_file(), name
     folder = tmp_path / "layout"
     rewritten = sorted(name for name, text in drawn.items() if (folder / name).read_text() != text)
     print(f"files of the OTAs that the integrators rewrote: {rewritten}")
@@ -264,3 +266,92 @@ def test_channel_refuses_drops_closer_than_a_strap_pitch(order):
     channel.check()
     print(f"one net twice at one x: accepted, {len(channel.pack())} track")
     assert len(channel.pack()) == 1
+
+
+def side_mirror():
+    """Map each net of side P of an integrator onto the same net of side N, and back."""
+    pairs = {net: other for key, net in integrator.side_nets("P").items()
+             if (other := integrator.side_nets("N")[key]) != net}
+    return pairs | {other: net for net, other in pairs.items()}
+
+
+def neighbours(order, ends):
+    """Return {net: (lower neighbour, upper neighbour)} of ORDER with ENDS beyond it; None is a gap."""
+    row = [ends[0], *order, ends[1]]
+    return {net: (row[index], row[index + 2]) for index, net in enumerate(order) if net is not None}
+
+
+def test_first_main_array_mirrors_its_sides():
+    design = integrator.DESIGNS["dsm_integrator1"]
+    mirror = side_mirror()
+    lanes = design.main_order
+    left, right = design.main_buses
+    print(f"lanes {lanes}, top-plate buses {left}, bottom-plate buses {right}, shield {design.main_shield}")
+    assert design.main_shield
+    # Lanes lie between the rows of units; buses between the VSS ring and the VSS shield
+    for order, ends in ((lanes, ("row", "row")), (left, ("VSS", "VSS")), (right, ("VSS", "VSS"))):
+        found = neighbours(order, ends)
+        for net, (lower, upper) in found.items():
+            other = mirror.get(net, net)
+            expected = (mirror.get(upper, upper), mirror.get(lower, lower))
+            print(f"  {net} between {lower} and {upper}, {other} between {found[other]}")
+            assert found[other] == expected, net
+    # Keep the outputs apart, a VSS lane between them
+    assert lanes[lanes.index("OUTP") + 1:lanes.index("OUTN")] == ("VSS",)
+
+
+def test_resonator_arrays_mirror_above_their_blocks():
+    builder = integrator.IntegratorLayout(load_sizes(SIZES), "dsm_integrator1")
+    builder.draw()
+    boxes = {side: placed.box for side, placed in builder.resonators.items()}
+    print(f"resonator arrays: {boxes}, block tops {[block.top for block in builder.blocks.values()]}")
+    p, n = boxes["P"], boxes["N"]
+    assert (n.x0, n.x1, n.y0, n.y1) == (-p.x1, -p.x0, p.y0, p.y1)
+    assert p.x0 >= builder.band_inner
+    assert p.y0 > max(block.top for block in builder.blocks.values())
+    assert p.y1 < builder.main_bottom - integrator.BAR_DROP - integrator.TRACK_PITCH
+
+
+# Allow each side this much more of one kind of coupling than the other: an eighth of the 39 fF by which
+# the first landing's summing nodes differed to VSS, where the step down read 0.107 % against 0.081 % up
+SIDE_TOLERANCE_FF = 5
+
+
+def wiring(path):
+    """Sum the wiring capacitors of a merged netlist in fF, by the pair of nets they join."""
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, run make build")
+    pairs = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw"):
+            if len(words) != 4:
+                pytest.fail(f"{path}: can't read {line!r}")
+            key = frozenset(word.upper() for word in words[1:3])
+            pairs[key] = pairs.get(key, 0) + float(words[3]) * 1e15
+    if not pairs:
+        pytest.fail(f"{path} holds no wiring capacitors")
+    return pairs
+
+
+def test_extracted_sides_of_the_first_integrator_couple_alike():
+    pairs = wiring(ROOT / "build" / "merged" / "dsm_integrator1.spice")
+    found = {}
+    for side in ("P", "N"):
+        net = integrator.side_nets(side)
+        other = integrator.side_nets("N" if side == "P" else "P")
+        # The top plate joins the summing node in P2, so both make up the node that the OTA settles
+        node = (net["summing"], net["top"])
+        found[side] = {
+            "summing node to VSS": sum(pairs.get(frozenset((part, "VSS")), 0) for part in node),
+            "summing node to its own output": sum(pairs.get(frozenset((part, net["output"])), 0)
+                                                  for part in node),
+            "summing node to the other output": sum(pairs.get(frozenset((part, other["output"])), 0)
+                                                    for part in node),
+            "output to VSS": pairs.get(frozenset((net["output"], "VSS")), 0),
+        }
+    for kind in found["P"]:
+        p, n = found["P"][kind], found["N"][kind]
+        print(f"{kind}: side P {p:.2f} fF, side N {n:.2f} fF")
+        assert p > 1 and n > 1, kind
+        assert abs(p - n) <= SIDE_TOLERANCE_FF, kind

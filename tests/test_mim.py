@@ -201,3 +201,97 @@ def test_magic_draws_a_small_array(tmp_path):
     assert (tmp_path / "layout" / "mim_test.mag").is_file()
     assert "w 3.10 l 3.10" in written.tcl.read_text()
     assert set(written.pins) == {"CGP_T", "CGP_B", "CGN_T", "CGN_B", "VSS"}
+
+
+INTEGRATOR_NETS = {"CS1P": ("TOPP", "BOTTOMP"), "CS1N": ("TOPN", "BOTTOMN"), "CI1P": ("SUMN", "OUTP"),
+                   "CI1N": ("SUMP", "OUTN")}
+MIRRORED_LANES = ("BOTTOMP", "TOPP", "SUMN", "OUTP", "VSS", "OUTN", "SUMP", "TOPN", "BOTTOMN")
+BUSES = (("TOPP", None, "SUMN", "SUMP", None, "TOPN"), ("OUTN", "BOTTOMN", "BOTTOMP", "OUTP"))
+
+
+def integrator_array(**arrangement):
+    return mim.draw(mim.plan(REQUESTS["integrator 1"]), INTEGRATOR_NETS, **arrangement)
+
+
+def test_bus_orders_set_the_buses_innermost_first_and_leave_a_gap():
+    plain = integrator_array(order=MIRRORED_LANES)
+    layout = integrator_array(order=MIRRORED_LANES, buses=BUSES)
+    pitch = mim.BUS + mim.BUS_SPACE
+    left, right = layout.left_bus, layout.right_bus
+    print(f"left buses {left}, right buses {right}")
+    assert [left[net] for net in ("TOPP", "SUMN", "SUMP", "TOPN")] == [left["TOPP"] - k * pitch
+                                                                       for k in (0, 2, 3, 5)]
+    assert [right[net] for net in BUSES[1]] == [right["OUTN"] + k * pitch for k in range(4)]
+    # Keep the lanes of the lane order whatever the buses
+    assert layout.segments.keys() == plain.segments.keys()
+    for gap, lanes in layout.segments.items():
+        assert [[piece.net for piece in lane] for lane in lanes] == [[net] for net in MIRRORED_LANES]
+    print(f"width {plain.width} nm with the lanes' buses, {layout.width} nm with the gaps")
+    assert layout.width == plain.width + 2 * pitch
+
+
+@pytest.mark.parametrize("buses, message", [
+    ((("TOPP", "TOPN", "SUMN"), BUSES[1]), "not each of"),
+    ((("TOPP", "TOPN", "SUMN", "SUMP", "SUMP"), BUSES[1]), "not each of"),
+    ((BUSES[0], ("OUTN", "BOTTOMN", "BOTTOMP", "TOPP")), "right bus order"),
+    (((None, "TOPP", "TOPN", "SUMN", "SUMP"), BUSES[1]), "begin and end with a net"),
+    ((BUSES[0], ("OUTN", "BOTTOMN", "BOTTOMP", "OUTP", None)), "begin and end with a net"),
+    ((BUSES[0],), "(left, right) pair"),
+    ("TOPP", "(left, right) pair"),
+    ((BUSES[0], "OUTN"), "sequence of net names"),
+])
+def test_bad_bus_orders_raise(buses, message):
+    with pytest.raises(LayoutError, match=re.escape(message)) as error:
+        integrator_array(order=MIRRORED_LANES, buses=buses)
+    print(f"{buses}: {error.value}")
+
+
+def test_shield_buses_keep_the_ring_spacing_from_the_outermost_buses():
+    plain = integrator_array(order=MIRRORED_LANES, buses=BUSES)
+    layout = integrator_array(order=MIRRORED_LANES, buses=BUSES, shield=True)
+    left, right = layout.shields()
+    print(f"shields {left} and {right}, width {plain.width} nm without and {layout.width} nm with them")
+    assert plain.shields() == []
+    assert layout.width == plain.width + 2 * (mim.BUS + mim.WIDE_SPACE)
+    assert (left.x0, left.y0, left.y1) == (0, 0, layout.height)
+    assert right.x1 == layout.width and (right.y0, right.y1) == (0, layout.height)
+    outermost_left = layout.bus_rect("TOPN")
+    outermost_right = layout.bus_rect("OUTP")
+    ring_left = layout.ring_column(0).x0
+    innermost_left = layout.bus_rect("TOPP")
+    ring_right = layout.ring_column(layout.plan.columns - 1).x1
+    innermost_right = layout.bus_rect("OUTN")
+    gaps = {"left shield": outermost_left.x0 - left.x1, "right shield": right.x0 - outermost_right.x1,
+            "left ring": ring_left - innermost_left.x1,
+            "right ring": innermost_right.x0 - ring_right}
+    print(f"gaps in nm: {gaps}")
+    assert gaps["left shield"] == gaps["right shield"] == mim.WIDE_SPACE
+    assert gaps["left ring"] == gaps["right ring"] == mim.WIDE_SPACE
+    # Leave the shields unlabelled, for the parent to tie
+    assert set(layout.pins()) == {"TOPP", "TOPN", "SUMN", "SUMP", "BOTTOMP", "BOTTOMN", "OUTP", "OUTN", "VSS"}
+
+
+def test_ground_in_the_lane_order_spans_the_ring_columns_in_every_channel():
+    layout = integrator_array(order=MIRRORED_LANES)
+    last = layout.plan.columns - 1
+    anchors = [mim.centre((layout.plate_span(column)[0], layout.strip_span(column)[1]))
+               for column in (0, last)]
+    index = MIRRORED_LANES.index("VSS")
+    for gap, lanes in layout.segments.items():
+        (piece,) = lanes[index]
+        print(f"channel {gap}: {piece.net} lane from {piece.x0} to {piece.x1} nm, vias at {piece.vias}")
+        assert piece.net == "VSS"
+        assert piece.vias == tuple(anchors)
+        assert piece.x0 < anchors[0] and piece.x1 > anchors[1]
+    assert layout.lanes == len(MIRRORED_LANES)
+
+
+@pytest.mark.parametrize("order, message", [
+    (MIRRORED_LANES + ("VSS",), "more than once"),
+    (MIRRORED_LANES[:4] + ("GND",) + MIRRORED_LANES[5:], "GND, which no capacitor joins"),
+    (tuple(net for net in MIRRORED_LANES if net != "OUTN"), "leaves out OUTN"),
+])
+def test_bad_lane_orders_with_the_ground_raise(order, message):
+    with pytest.raises(LayoutError, match=message) as error:
+        integrator_array(order=order)
+    print(f"{order}: {error.value}")

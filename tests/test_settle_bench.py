@@ -112,7 +112,8 @@ def test_bench_steps_integrator_2_to_the_loops_peak():
     assert bench_x1_peak() == pytest.approx(peak, rel=1e-3)
 
 
-@pytest.mark.parametrize("case", ["no_step.spice", "no_step_down.spice", "no_step2.spice", "no_step2_down.spice"])
+@pytest.mark.parametrize("case", ["no_step.spice", "no_step_down.spice", "no_step2.spice",
+                                  "no_step2_down.spice"])
 def test_output_that_never_steps_fails(case, corners, tmp_path):
     with pytest.raises(ngspice.SimulationError, match="divide") as caught:
         benches.run("settle", corners["tt"], [*STAND_INS, CASES / case], tmp_path / "run")

@@ -139,8 +139,14 @@ class Design:
     climbing: tuple
     # Lanes of the main array from the lowest up
     main_order: tuple
-    # The square capacitor of the resonator array, where the integrator has one
+    # The square capacitor of the resonator arrays, one a side above its switches, where the
+    # integrator has one
     resonator: str | None = None
+    # Buses of the main array's top-plate and bottom-plate edges, innermost first, where they don't
+    # follow the lanes
+    main_buses: tuple | None = None
+    # A VSS bus beyond the outermost bus of each edge of the main array
+    main_shield: bool = False
 
     @property
     def main(self):
@@ -150,19 +156,28 @@ class Design:
     def cmfb(self):
         return f"{self.cell}_cmfb"
 
+    def resonator_cell(self, side):
+        return f"{self.cell}_resonator{side.lower()}"
+
     @property
-    def resonator_cell(self):
-        return f"{self.cell}_resonator" if self.resonator else None
+    def resonator_cells(self):
+        return tuple(self.resonator_cell(side) for side in ("P", "N")) if self.resonator else ()
 
 
-# Keep SUMP and SUMN last in the lanes of the main array, on the outer top-plate buses, where the OTA's
-# input stacks pass DRC. Beside each output lies its own summing lane, never the other's.
+# Keep SUMP and SUMN off the innermost top-plate buses, where the OTA's input stacks would break capm.11.
+# In dsm_integrator1 the lanes and buses of side N mirror those of side P, so that both sides couple
+# alike. The outputs take the middle of each channel with a VSS lane between them, and each output lies
+# beside its own summing lane. The summing buses sit between two empty places, and the VSS ring and
+# shield give each edge a VSS neighbour at both ends.
 DESIGNS = {design.cell: design for design in (
     Design(cell="dsm_integrator1", ota="dsm_ota", switches=first_switches,
            capacitors=(("CS1", "top", "bottom"), ("CI1", "summing", "output")),
            climbing=("output", "bottom"),
-           main_order=("TOPP", "BOTTOMP", "BOTTOMN", "TOPN", "SUMP", "OUTN", "OUTP", "SUMN"),
-           resonator="CG"),
+           main_order=("BOTTOMP", "TOPP", "SUMN", "OUTP", "VSS", "OUTN", "SUMP", "TOPN", "BOTTOMN"),
+           resonator="CG",
+           main_buses=(("TOPP", None, "SUMN", "SUMP", None, "TOPN"),
+                       ("OUTN", "BOTTOMN", "BOTTOMP", "OUTP")),
+           main_shield=True),
     Design(cell="dsm_integrator2", ota="dsm_ota2", switches=second_switches,
            capacitors=(("CS2", "top", "bottom"), ("CB", "top", "dac"), ("CI2", "summing", "output")),
            climbing=("output", "bottom", "dac"),
@@ -204,7 +219,10 @@ def side_capacitors(capacitors, units):
 
 
 def array_requests(sizes, cell):
-    """Return [(cell, counts, nets, unit um, lane order)] for the arrays of the integrator CELL."""
+    """Return [(cell, counts, nets, unit um, arrangement)] for the arrays of the integrator CELL.
+
+    The arrangement holds the keywords of mim.draw: the lane order, the bus orders and the shield.
+    """
     design = design_of(cell)
     capacitors = design.capacitors + CMFB_CAPACITORS
     names = [name for name, _, _ in capacitors]
@@ -218,16 +236,18 @@ def array_requests(sizes, cell):
             width, length = table[design.resonator]["w"], table[design.resonator]["l"]
     except (KeyError, TypeError) as error:
         raise LayoutError(f"sizes of {cell}: the capacitors need {needs}: missing {error}") from error
-    requests = [(design.main, *side_capacitors(design.capacitors, units), mim.UNIT_UM, design.main_order),
-                (design.cmfb, *side_capacitors(CMFB_CAPACITORS, units), mim.UNIT_UM, CMFB_ORDER)]
+    main = {"order": design.main_order, "buses": design.main_buses, "shield": design.main_shield}
+    requests = [(design.main, *side_capacitors(design.capacitors, units), mim.UNIT_UM, main),
+                (design.cmfb, *side_capacitors(CMFB_CAPACITORS, units), mim.UNIT_UM, {"order": CMFB_ORDER})]
     if design.resonator:
         name = design.resonator
         if width != length:
             raise LayoutError(f"sizes of {cell}: {name} is {width} x {length} um; its array takes a square "
                               f"unit")
-        requests.append((design.resonator_cell, {f"{name}P": 1, f"{name}N": 1},
-                         {f"{name}P": ("TOPP", "RESONATORP"), f"{name}N": ("TOPN", "RESONATORN")},
-                         float(width), None))
+        for side in ("P", "N"):
+            net = side_nets(side)
+            requests.append((design.resonator_cell(side), {f"{name}{side}": 1},
+                             {f"{name}{side}": (net["top"], net["resonator"])}, float(width), {}))
     return requests
 
 
@@ -236,8 +256,8 @@ def write_arrays(sizes, cell, out_folder, run=True):
     design = design_of(cell)
     if run and not (Path(out_folder) / "layout" / f"{design.ota}.mag").is_file():
         raise LayoutError(f"{cell} places {design.ota}, so draw {design.ota} into {out_folder} first")
-    return [mim.write(name, mim.plan(counts), nets, out_folder, unit=unit, run=run, order=order)
-            for name, counts, nets, unit, order in array_requests(sizes, cell)]
+    return [mim.write(name, mim.plan(counts), nets, out_folder, unit=unit, run=run, **arrangement)
+            for name, counts, nets, unit, arrangement in array_requests(sizes, cell)]
 
 
 @dataclass(frozen=True)
@@ -256,6 +276,9 @@ class Placed:
 
     def pin(self, net):
         return self.rect(self.layout.pins()[net])
+
+    def shields(self):
+        return [self.rect(rect) for rect in self.layout.shields()]
 
     @property
     def box(self):
@@ -281,6 +304,12 @@ def clear_of_lanes(layout, along):
         if along + reach > low and along - reach < high:
             return False
     return True
+
+
+def on_rows(placed, x):
+    """Whether a riser at X stands beside a row of units of the turned array PLACED."""
+    box = placed.box
+    return box.x0 <= x <= box.x1 and clear_of_lanes(placed.layout, x - box.x0)
 
 
 # Drawing helpers
@@ -662,8 +691,8 @@ class IntegratorLayout:
         self.cell = cell
         self.sizes = device_sizes(sizes, cell)
         self.requests = array_requests(sizes, cell)
-        self.arrays = {name: mim.draw(mim.plan(counts), nets, unit, order=order)
-                       for name, counts, nets, unit, order in self.requests}
+        self.arrays = {name: mim.draw(mim.plan(counts), nets, unit, **arrangement)
+                       for name, counts, nets, unit, arrangement in self.requests}
         builder = ota.OtaLayout(sizes, self.design.ota)
         builder.draw()
         self.ota_labels = {label.text: label.rect for label in builder.canvas.labels}
@@ -700,6 +729,10 @@ class IntegratorLayout:
         band_top = max(max(block.top for block in self.blocks.values()),
                        self.array_bottom() + max(size[1] for size in self.band_sizes().values()))
         self.main_bottom = band_top + ARRAY_GAP + len(self.design.climbing) * TRACK_PITCH
+        if self.design.resonator:
+            # Collect the resonator straps of each block just above it, under its resonator array
+            self.resonator_bar = max(block.top for block in self.blocks.values()) + 600
+            self.check_resonator_room()
         self.main_top = self.main_bottom + height
         self.corner = self.corner_u()
         self.corner_tap_y = self.main_top + 500
@@ -738,22 +771,17 @@ class IntegratorLayout:
     def band_sizes(self):
         """Return {array cell: (width, height)} of the band's arrays as placed."""
         sizes = {}
-        if self.design.resonator:
-            sizes[self.design.resonator_cell] = turned_size(self.arrays[self.design.resonator_cell])
         box = self.arrays[self.design.cmfb].bbox()
         sizes[self.design.cmfb] = (box.width, box.height)
         return sizes
 
     def plan_band(self):
-        """Lay the resonator array, if any, and the CMFB array out from x = 0 with room for their taps.
+        """Lay the CMFB array out from x = 0 with room for its taps.
 
-        Return the width that they need between the blocks.
+        Return the width that it needs between the blocks.
         """
         sizes = self.band_sizes()
         x = 400
-        if self.design.resonator:
-            self.resonator_x = x + BUS_TAP + 400
-            x = self.resonator_x + sizes[self.design.resonator_cell][0] + BUS_TAP + 600
         self.cmfb_x = x + BAND_GAP
         return self.cmfb_x + sizes[self.design.cmfb][0] + 400
 
@@ -761,8 +789,6 @@ class IntegratorLayout:
         """Move the band's arrays to the middle between the blocks."""
         shift = -self.band_inner + ((2 * self.band_inner - band) // 2 // 5) * 5
         self.cmfb_x += shift
-        if self.design.resonator:
-            self.resonator_x += shift
 
     def channel_estimate(self):
         """Height of the channel, from a dry run of every drop at its final x."""
@@ -783,7 +809,8 @@ class IntegratorLayout:
         return dry.height
 
     def bus_nets(self):
-        return {side_nets(side)[key] for side in ("P", "N") for key in self.design.climbing}
+        keys = self.design.climbing + (("resonator",) if self.design.resonator else ())
+        return {side_nets(side)[key] for side in ("P", "N") for key in keys}
 
     def array_bottom(self):
         return self.rail + 600 + BUS_TAP + 700
@@ -822,17 +849,31 @@ class IntegratorLayout:
         self.main = Placed(design.main, self.arrays[design.main], (self.main_left, self.main_top), True)
         bottom = self.array_bottom()
         self.cmfb = Placed(design.cmfb, self.arrays[design.cmfb], (self.cmfb_x, bottom), False)
-        self.resonator = None
+        self.resonators = {}
         if design.resonator:
-            height = self.band_sizes()[design.resonator_cell][1]
-            self.resonator = Placed(design.resonator_cell, self.arrays[design.resonator_cell],
-                                    (self.resonator_x, bottom + height), True)
-        self.band = [placed for placed in (self.resonator, self.cmfb) if placed]
-        for placed in [self.main] + self.band:
+            for side, sign in (("P", 1), ("N", -1)):
+                cell = design.resonator_cell(side)
+                width, height = turned_size(self.arrays[cell])
+                x = self.band_inner if sign > 0 else -self.band_inner - width
+                self.resonators[side] = Placed(cell, self.arrays[cell],
+                                               (x, self.resonator_bottom() + height), True)
+        self.band = [self.cmfb]
+        for placed in [self.main] + self.band + list(self.resonators.values()):
             orientation = TURN if placed.turned else ""
             self.canvas.getcell(placed.cell, placed.cell, placed.origin, placed.box, orientation)
         box = Rect(self.ota_edge(-1), self.ota_y, self.ota_edge(1), self.ota_y + self.ota_box.y1)
         self.canvas.getcell(design.ota, "OTA", (self.ota_x, self.ota_y), box)
+
+    def resonator_bottom(self):
+        return self.resonator_bar + BAR_DROP
+
+    def check_resonator_room(self):
+        """Raise where a resonator array above its block would reach the bars under the main array."""
+        height = max(turned_size(self.arrays[cell])[1] for cell in self.design.resonator_cells)
+        highest = self.main_bottom - BAR_DROP - (len(self.design.climbing) - 1) * TRACK_PITCH
+        if self.resonator_bottom() + height + mim.CAP_TO_METAL3 > highest - TRACK // 2:
+            raise LayoutError(f"{self.cell}: the resonator arrays find no room between the switches and "
+                              f"the bars under the main array")
 
     def bus_y(self, net):
         """Centre y of one of the main array's horizontal buses."""
@@ -841,17 +882,6 @@ class IntegratorLayout:
     def array_drops(self):
         """Return [(net, x)] for the band arrays' drops into the channel, at their final x."""
         drops = []
-        if self.design.resonator:
-            resonator = self.arrays[self.design.resonator_cell]
-            width = self.band_sizes()[self.design.resonator_cell][0]
-            # Turned, the bottom plates' buses run along the lower edge; tap them beside the rows of units
-            clear = [along for along in range(0, width, 5) if clear_of_lanes(resonator, along)]
-            first = clear[0]
-            second = next(along for along in clear if along >= first + STRAP_PITCH)
-            drops.append(("RESONATORN", self.resonator_x + first))
-            drops.append(("RESONATORP", self.resonator_x + second))
-            drops.append(("TOPN", self.resonator_x - BUS_TAP))
-            drops.append(("TOPP", self.resonator_x + width + BUS_TAP))
         for net, pin in self.arrays[self.design.cmfb].pins().items():
             if net != "VSS":
                 drops.append((net, self.cmfb_x + pin.centre[0]))
@@ -879,6 +909,8 @@ class IntegratorLayout:
             nets = side_nets(side)
             for index, key in enumerate(self.design.climbing):
                 bars[nets[key]] = self.main_bottom - BAR_DROP - index * TRACK_PITCH
+            if self.design.resonator:
+                bars[nets["resonator"]] = self.resonator_bar
         for block in self.blocks.values():
             block.draw(canvas, self.channel, bars)
             self.draw_bus_taps(block, bars)
@@ -886,6 +918,7 @@ class IntegratorLayout:
         for side in ("P", "N"):
             self.draw_corner(side)
             self.draw_side(side)
+        self.draw_shields()
         self.draw_band_arrays()
         self.draw_rails()
         self.tracks = self.channel.draw(canvas, self.channel_bottom)
@@ -919,12 +952,15 @@ class IntegratorLayout:
         """Join a block's climbing straps in a metal3 bar per net and climb to the bus where it is clear.
 
         The bottom plate's riser passes the output straps on its way up, so it keeps a strap pitch
-        from them. A riser past the main array's side climbs onto the bus carried out on metal4.
+        from them. A riser past the main array's side climbs onto the bus carried out on metal4. The
+        resonator net climbs onto its own array above the block instead, from a riser beside its row.
         """
         canvas = self.canvas
         rising = block.rising(bars)
         taken = []
         for net in sorted(rising, key=lambda net: bars[net], reverse=True):
+            resonator = self.resonators.get(block.side) if net == block.nets["resonator"] else None
+            target = resonator or self.main
             xs = rising[net]
             low, high = min(xs), max(xs)
             middle = snap((low + high) / 2)
@@ -934,7 +970,7 @@ class IntegratorLayout:
             y = bars[net]
             risers = []
             for x in candidates:
-                if not self.climbable(x):
+                if not (self.climbable(x) if resonator is None else on_rows(resonator, x)):
                     continue
                 if any(abs(x - other) < STRAP_PITCH for other in blocked):
                     continue
@@ -949,10 +985,11 @@ class IntegratorLayout:
                 if len(risers) == 2:
                     break
             if not risers:
-                raise LayoutError(f"no clear place for {net} to climb onto its bus of the main array")
+                raise LayoutError(f"no clear place for {net} to climb onto its bus of {target.cell}")
             taken += risers
-            bus = self.main.pin(net)
-            canvas.note(f"Collect {net} under the main array and climb onto its bus")
+            bus = target.pin(net)
+            canvas.note(f"Collect {net} under {'its resonator' if resonator else 'the main'} array and "
+                        f"climb onto its bus")
             span = xs + risers
             canvas.paint("metal3", Rect(min(span) - END, y - TRACK // 2, max(span) + END,
                                         y + TRACK - TRACK // 2))
@@ -1083,6 +1120,19 @@ class IntegratorLayout:
             self.ibias = Rect(-self.half_width(), ota_y + pin.y0, self.ota_edge(-1) + 300, ota_y + pin.y1)
             canvas.paint("metal1", self.ibias)
 
+    def draw_shields(self):
+        """Carry each shield bus of the main array on metal4 out to the VSS lines of both sides."""
+        canvas = self.canvas
+        box = self.main.box
+        for shield in self.main.shields():
+            canvas.note("Tie a shield bus of the main array to the VSS lines")
+            y = snap(shield.centre[1])
+            for sign in (1, -1):
+                x = sign * self.line_x["VSS"][0]
+                edge = box.x1 if sign > 0 else box.x0
+                canvas.paint("metal4", Rect.span(edge - sign * 300, shield.y0, x + sign * 165, shield.y1))
+                stack(canvas, x, y)
+
     def half_width(self):
         return self.line_x["VDDA"][0] + self.line_x["VDDA"][1] // 2 + SIDE
 
@@ -1117,35 +1167,31 @@ class IntegratorLayout:
             stack(self.canvas, x, y + dy)
 
     def draw_band_arrays(self):
-        """Tap the arrays of the band and drop their nets into the channel."""
-        if self.resonator:
-            self.draw_resonator()
+        """Tap the arrays of the band and drop their nets into the channel, and tie the resonator arrays."""
+        for side in self.resonators:
+            self.draw_resonator(side)
         self.draw_cmfb()
 
-    def draw_resonator(self):
+    def draw_resonator(self, side):
+        """Carry the top plate of a side's resonator array to its TOP line and the array's ring to VSS."""
         canvas = self.canvas
-        canvas.note("Tap the resonator array")
-        resonator = self.resonator
+        sign = 1 if side == "P" else -1
+        resonator = self.resonators[side]
         box = resonator.box
-        for net, x in ((n, x) for n, x in self.array_drops() if n.startswith("RESONATOR")):
-            y = resonator.pin(net).centre[1]
-            stack(canvas, x, y)
-            strap(canvas, x, y, y)
-            self.channel.drop(net, x, y)
-        for net, sign in (("TOPN", -1), ("TOPP", 1)):
-            pin = resonator.pin(net)
-            edge = box.x0 if sign < 0 else box.x1
-            x = edge + sign * BUS_TAP
-            canvas.paint("metal4", Rect.span(edge - sign * 300, pin.y0, x + sign * 165, pin.y1))
-            y = pin.centre[1]
-            stack(canvas, x, y, upright=True)
-            self.channel.drop(net, x, y)
-        pin = resonator.pin("VSS")
-        x = box.x1 + BUS_TAP + 600
-        y = snap(pin.centre[1])
-        canvas.paint("metal4", Rect(pin.x1 - 1000, y - 165, x + 165, y + 165))
+        edge = box.x1 if sign > 0 else box.x0
+        canvas.note(f"Tie the resonator array of side {side} to its TOP and VSS lines")
+        pin = resonator.pin(side_nets(side)["top"])
+        x = sign * self.line_x["top"][0]
+        canvas.paint("metal4", Rect.span(edge - sign * 300, pin.y0, x + sign * 165, pin.y1))
+        stack(canvas, x, snap(pin.centre[1]))
+        # Tie the ring where it faces the side lines: the turn puts its top row right and its row 0 left
+        layout = resonator.layout
+        ring = resonator.rect(layout.ring_row(layout.plan.rows - 1 if sign > 0 else 0))
+        y = snap(ring.centre[1])
+        x = sign * self.line_x["VSS"][0]
+        inner = ring.x0 if sign > 0 else ring.x1
+        canvas.paint("metal4", Rect.span(inner + sign * 300, y - 165, x + sign * 165, y + 165))
         stack(canvas, x, y)
-        self.vss_drop(x, y)
 
     def draw_cmfb(self):
         canvas = self.canvas

@@ -268,8 +268,11 @@ def check_nets(plan, nets, ground):
     return checked
 
 
-def check_order(order, nets):
-    """Return ORDER as a tuple of every top and bottom net once, or None where no order is given."""
+def check_order(order, nets, ground):
+    """Return ORDER as a tuple of every top and bottom net once, or None where no order is given.
+
+    ORDER may also name GROUND once, for a shield lane between the lanes beside it.
+    """
     if order is None:
         return None
     if isinstance(order, str) or not hasattr(order, "__iter__"):
@@ -279,13 +282,37 @@ def check_order(order, nets):
     doubled = sorted({net for net in order if order.count(net) > 1})
     if doubled:
         raise LayoutError(f"the lane order names {', '.join(map(str, doubled))} more than once")
-    unknown = [net for net in order if net not in known]
+    unknown = [net for net in order if net not in known | {ground}]
     if unknown:
         raise LayoutError(f"the lane order names {', '.join(map(str, unknown))}, which no capacitor joins")
     missing = sorted(known - set(order))
     if missing:
         raise LayoutError(f"the lane order leaves out {', '.join(missing)}")
     return order
+
+
+def check_buses(buses, tops, bottoms):
+    """Return the left and right bus orders, innermost first, or TOPS and BOTTOMS where BUSES is None.
+
+    A None in an order leaves the place of one bus empty.
+    """
+    if buses is None:
+        return list(tops), list(bottoms)
+    if isinstance(buses, str) or not hasattr(buses, "__len__") or len(buses) != 2:
+        raise LayoutError(f"the bus orders must be a (left, right) pair of net sequences, not {buses!r}")
+    orders = []
+    for edge, order, nets in (("left", buses[0], tops), ("right", buses[1], bottoms)):
+        if isinstance(order, str) or not hasattr(order, "__iter__"):
+            raise LayoutError(f"the {edge} bus order must be a sequence of net names, not {order!r}")
+        order = list(order)
+        named = [net for net in order if net is not None]
+        if not named or order[0] is None or order[-1] is None:
+            raise LayoutError(f"the {edge} bus order must begin and end with a net, not {order!r}")
+        if sorted(named) != sorted(nets):
+            raise LayoutError(f"the {edge} bus order names {', '.join(map(str, order))}, not each of "
+                              f"{', '.join(sorted(nets))} once")
+        orders.append(order)
+    return orders
 
 
 def unit_nm(unit):
@@ -311,7 +338,7 @@ class Segment:
 class ArrayLayout:
     """The layout of one planned array, with its lower left corner at the origin."""
 
-    def __init__(self, plan, nets, unit=UNIT_UM, ground="VSS", order=None):
+    def __init__(self, plan, nets, unit=UNIT_UM, ground="VSS", order=None, buses=None, shield=False):
         found = problems(plan)
         if found:
             raise LayoutError(f"the plan is not common-centroid inside a ring: {found[0]}")
@@ -321,14 +348,14 @@ class ArrayLayout:
         self.ground = ground
         self.size = unit_nm(unit)
         self.canvas = Canvas()
-        self.lane_order = check_order(order, self.nets)
+        self.lane_order = check_order(order, self.nets, ground)
         tops = [top for top, _ in self.nets.values()]
         bottoms = [bottom for _, bottom in self.nets.values()]
         if self.lane_order:
             tops = [net for net in self.lane_order if net in tops]
             bottoms = [net for net in self.lane_order if net in bottoms]
-        self.left_nets = list(dict.fromkeys(tops))
-        self.right_nets = list(dict.fromkeys(bottoms))
+        self.left_nets, self.right_nets = check_buses(buses, dict.fromkeys(tops), dict.fromkeys(bottoms))
+        self.shield = bool(shield)
         self.channels = self.pair_rows()
         self.place_columns()
         self.segments = {gap: self.fixed(self.lane_pieces(gap, lower, upper)) if self.lane_order
@@ -356,15 +383,18 @@ class ArrayLayout:
         """Set the capm's left edge of every column and the x of the side buses."""
         pitch = self.size + COLUMN_GAP
         left_buses = len(self.left_nets)
-        ring_left = left_buses * (BUS + BUS_SPACE) - BUS_SPACE + WIDE_SPACE
+        # Keep the shield as far from the outermost bus as the ring is from the innermost one
+        shield_width = BUS + WIDE_SPACE if self.shield else 0
+        ring_left = shield_width + left_buses * (BUS + BUS_SPACE) - BUS_SPACE + WIDE_SPACE
         first = ring_left - TOP_INSET
         self.cap_left = [first + column * pitch for column in range(self.plan.columns)]
         self.left_bus = {net: ring_left - WIDE_SPACE - BUS - index * (BUS + BUS_SPACE)
-                         for index, net in enumerate(self.left_nets)}
+                         for index, net in enumerate(self.left_nets) if net is not None}
         ring_right = self.cap_left[-1] + self.size + STRIP_TO
         self.right_bus = {net: ring_right + WIDE_SPACE + index * (BUS + BUS_SPACE)
-                          for index, net in enumerate(self.right_nets)}
-        self.width = ring_right + WIDE_SPACE + len(self.right_nets) * (BUS + BUS_SPACE) - BUS_SPACE
+                          for index, net in enumerate(self.right_nets) if net is not None}
+        self.width = (ring_right + WIDE_SPACE + len(self.right_nets) * (BUS + BUS_SPACE) - BUS_SPACE
+                      + shield_width)
 
     def place_rows(self):
         """Stack the rows from the bottom edge of the lowest metal3 plate at y = 0."""
@@ -427,7 +457,17 @@ class ArrayLayout:
                     anchor = self.left_bus[net] + BUS // 2
                 pieces.append(Segment(net, anchor - VIA // 2 - LANE_END, max(xs) + VIA // 2 + LANE_END,
                                       (anchor,) + tuple(sorted(xs))))
+        if self.lane_order and self.ground in self.lane_order:
+            pieces = [piece for piece in pieces if piece.net != self.ground] + [self.shield_lane(reach)]
         return pieces
+
+    def shield_lane(self, reach):
+        """The ground lane that the lane order names, from the left ring column to the right one."""
+        last = self.plan.columns - 1
+        anchors = [centre((self.plate_span(column)[0], self.strip_span(column)[1])) for column in (0, last)]
+        xs = sorted(set(reach.get(self.ground, [])) | set(anchors))
+        return Segment(self.ground, anchors[0] - VIA // 2 - LANE_END, anchors[1] + VIA // 2 + LANE_END,
+                       tuple(xs))
 
     @staticmethod
     def pack(pieces):
@@ -457,13 +497,13 @@ class ArrayLayout:
     def fixed(self, pieces):
         """Give each net of the lane order its own lane in every channel, empty where it has no unit.
 
-        The ground, where dummies reach the channel, takes one more lane above them. Fixed lanes
-        keep a net beside the same two neighbours in every channel, so that an order which mirrors
-        the P nets onto the N nets couples both sides alike.
+        The ground, where dummies reach the channel, takes one more lane above them unless the order
+        names it. Fixed lanes keep a net beside the same two neighbours in every channel, so that an
+        order which mirrors the P nets onto the N nets couples both sides alike.
         """
         by_net = {piece.net: piece for piece in pieces}
         lanes = [[by_net[net]] if net in by_net else [] for net in self.lane_order]
-        if self.ground in by_net:
+        if self.ground in by_net and self.ground not in self.lane_order:
             lanes.append([by_net[self.ground]])
         return lanes
 
@@ -568,12 +608,23 @@ class ArrayLayout:
     def draw_buses(self):
         canvas = self.canvas
         canvas.note("Join the lanes of each net in a metal4 bus at the side")
-        for net in self.left_nets + self.right_nets:
+        for net in [*self.left_bus, *self.right_bus]:
             canvas.paint("metal4", self.bus_rect(net))
+        if self.shield:
+            canvas.note(f"Shield the outermost buses with a bus of each edge, which the parent ties to "
+                        f"{self.ground}")
+            for rect in self.shields():
+                canvas.paint("metal4", rect)
 
     def bus_rect(self, net):
         x = self.left_bus[net] if net in self.left_bus else self.right_bus[net]
         return Rect(x, 0, x + BUS, self.height)
+
+    def shields(self):
+        """Return the left and right shield buses, or none where the array has no shield."""
+        if not self.shield:
+            return []
+        return [Rect(0, 0, BUS, self.height), Rect(self.width - BUS, 0, self.width, self.height)]
 
     # Pins
 
@@ -606,26 +657,29 @@ class MimArray:
     gds: Path
 
 
-def draw(plan, nets, unit=UNIT_UM, ground="VSS", order=None):
+def draw(plan, nets, unit=UNIT_UM, ground="VSS", order=None, buses=None, shield=False):
     """Return the ArrayLayout of PLAN with its canvas drawn and its pins labelled."""
-    layout = ArrayLayout(plan, nets, unit, ground, order)
+    layout = ArrayLayout(plan, nets, unit, ground, order, buses, shield)
     layout.draw()
     for index, (net, rect) in enumerate(layout.pins().items(), start=1):
         layout.canvas.label(net, PIN_LAYER, rect, index)
     return layout
 
 
-def write(cell, plan, nets, out_folder, unit=UNIT_UM, ground="VSS", run=True, order=None):
+def write(cell, plan, nets, out_folder, unit=UNIT_UM, ground="VSS", run=True, order=None, buses=None,
+          shield=False):
     """Write OUT/layout/CELL.tcl and, with RUN, draw OUT/gds/CELL.gds and OUT/layout/CELL.mag.
 
     NETS maps each capacitor to its (top net, bottom net). Returns a MimArray whose pins hold
     every top net on a metal4 bus at the left edge, every bottom net on one at the right edge,
     and GROUND on the metal4 over the top row of dummies. ORDER, where given, names every top and
-    bottom net from the lowest lane of a channel up, and the buses of each edge follow it outwards.
+    bottom net from the lowest lane of a channel up, and the buses of each edge follow it outwards
+    unless BUSES gives the (left, right) orders, innermost first. SHIELD adds an unlabelled metal4
+    bus outermost on each edge, which the parent ties to GROUND.
     """
     if not isinstance(cell, str) or not NAME.match(cell):
         raise LayoutError(f"cell name {cell!r} is not a plain identifier")
-    layout = draw(plan, nets, unit, ground, order)
+    layout = draw(plan, nets, unit, ground, order, buses, shield)
     out_folder = Path(out_folder)
     layout_folder, gds_folder = out_folder / "layout", out_folder / "gds"
     layout_folder.mkdir(parents=True, exist_ok=True)

@@ -177,6 +177,13 @@ The CMFB couples the outputs to the OTA's CMFB input through CC. In P2 a refresh
 side holds VCM minus the OTA's REPLICA output, and in P1 it joins CC, so the output common mode settles
 at VCM. Every capacitor is a whole number of 5 um x 5 um cap_mim_m3_1 units, and CG is one smaller unit.
 
+The layout gives both sides the same wiring, so that a step up and a step down settle alike. In the
+main array the lanes and buses of side N mirror those of side P. The outputs run in the middle of each
+channel with a VSS lane between them, the summing buses lie next to each other between two gaps, and
+a VSS shield beyond the outermost bus of each edge matches the dummy ring beyond the innermost one.
+Each side's CG is an array of its own above that side's switches, tied to its own TOP line. The CMFB
+array sits alone between the switches.
+
 `hone size` takes CS1 and CI1 from build/loop.json and checks CS1 against the kT/C minimum at 125 C,
 with the in-band thermal noise 13 dB below the quantization noise of the ideal loop. It reads the
 on-resistance of every switch from an ngspice operating point of the switch as drawn, at ss_hot and at
