@@ -281,3 +281,20 @@ Cases of the second review
        it, each from the opposite decision, and fails the sample if either output edge is missing.
      - benches/comparator.sp follows the rule (findings 9 and 14), and signoff judges
        comparator_delay_mismatch with it in 20 samples at tt on the extracted dsm_comparator.
+
+Cases filed against the landed cells
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Rule for the part
+     - State
+   * - 1
+     - Unequal wiring of its sides made the extracted dsm_integrator1 read 0.107 % at ss_hot stepping
+       down.
+     - The settle bench steps both ways, and the layout mirrors the sides.
+     - Both directions hold 0.1 % (doc/integrator1.md).

@@ -60,31 +60,32 @@ fault, so it grew from 13 s to 21 s on 8 cores.
 
 ## The first integrator
 
-You repeat the settle run from the project's root after `make build`:
+You repeat the resistance run of the settle bench from the project's root after `make build`. First
+extract both integrators with wire resistance into a folder of their own:
 
 ```
-signoff sim signoff/modulator.toml settle --corner ss_hot --samples 0 -D parasitics=rc -D merged= -j 1 --out build/signoff/wire_resistance
-signoff run signoff/modulator.toml --only pex -D parasitics=rc -D merged= --out build/signoff/wire_resistance_pex
+signoff extract signoff/modulator.toml dsm_integrator1 dsm_integrator2 -D parasitics=rc -D merged= --out build/signoff/rc_extract --to build/rc
+signoff run signoff/modulator.toml --only pex -D parasitics=rc -D merged= -v --out build/signoff/wire_resistance_pex
 ```
 
-The pex item of the second command reported 2989 fF and 13313 resistors of wiring for dsm_integrator1.
-The runs were made on the sources of commit 428a548.
-
-The settle bench did not finish within its 5 minutes on the resistance netlist. Its deck,
-build/signoff/wire_resistance/spec/settle/ss_hot/run.sp, was then run by ngspice alone with
-signoff's start-up settings (`ngbehavior=hsa`, one thread), with `warm=4` and `hold_periods=4` in place
-of 24 and 10, so that it finished in 12 minutes. The same shortened deck ran on the merged
-capacitance-only netlist for the comparison. Four clocks leave the summing nodes 38 mV to 46 mV off
-VCMI, so these figures are for the comparison only. The row's own figure comes from the full deck.
+The pex item of the second command reported 3029 fF and 13801 resistors of wiring for
+dsm_integrator1. The full settle deck takes far longer than the bench's 8 minutes on these netlists, so
+the run takes the deck that `hone.benches.deck("settle", corner, netlists)` writes for ss_hot, with
+`warm=4` and `hold_periods=4` in place of 24 and 10, and runs it with `hone.ngspice.run`, one thread.
+On build/rc/ it took 47 minutes for both directions. The same shortened deck ran on the merged
+capacitance-only netlists for the comparison. Four clocks leave the summing nodes 38 mV to 47 mV off
+VCMI, so these figures are for the comparison only. The row's own figures come from the full deck. The
+runs were made on the sources of commit 820a9a4.
 
 | Figure at ss_hot | Merged, full deck | Merged, short deck | Resistance, short deck |
 |---|---|---|---|
-| error1_pct (%) | 0.0777 | 0.0935 | 0.1680 |
-| common_mode_mv (mV) | 2.44 | 1.43 | 2.25 |
-| step_v (V) | 0.2399 | 0.2403 | 0.2401 |
+| error1_up_pct (%) | 0.0530 | 0.0560 | 0.1060 |
+| error1_down_pct (%) | 0.0539 | 0.0581 | 0.1044 |
+| error2_up_pct (%) | 0.0099 | 0.0082 | 0.0126 |
+| error2_down_pct (%) | 0.0151 | 0.0177 | 0.0214 |
+| step1_up_v (V) | 0.2428 | 0.2429 | 0.2429 |
 
-The full-deck figure is from `signoff run signoff/modulator.toml` on the same sources. Wire
-resistance raises the settling error from 0.094 % to 0.168 % in the short deck, which is over the
-0.1 % of the row. The wiring of this cell is not ohms against kilohms everywhere: the metal3 and
-metal4 lanes of the MIM arrays and the long side lines carry the summing and output nets. Which
-lines add the time constant has not been found yet.
+The full-deck figures are from `signoff run signoff/modulator.toml` on the same sources (doc/integrator1.md).
+Wire resistance raises integrator 1's settling error from 0.058 % to 0.106 % in the short deck, over
+the 0.1 % of the row, and both directions alike. The item stands on the pending list as
+hone:characterisation:rc_settling.
