@@ -68,7 +68,7 @@ pending:
 
 # Run the tests, build every netlist and layout, sign off and list what is open
 test: devices build
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v --durations=15 tests
 	@status=0; signoff run $(SIGNOFF) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
