@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-This table follows the findings of the design review of the architecture, and the cases of the
-second review of the plan, through the project. For each it gives the failing case, its severity, the fix
+This table follows the findings of the design review of the architecture, the cases of the second
+review of the plan and the cases filed against the landed cells, through the project. For each it gives the failing case, its severity, the fix
 and the test or run that covers it. Where the part that the finding bears on is not built yet, the table
 names that part and says that no test covers the finding yet. The figures in the failing cases are the
 reviewers' own, from the runs that the design review describes.
