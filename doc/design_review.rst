@@ -295,6 +295,6 @@ Cases filed against the landed cells
      - State
    * - 1
      - Unequal wiring of its sides made the extracted dsm_integrator1 read 0.107 % at ss_hot stepping
-       down.
+       down (signoff sim of the settle bench, commit b785f45).
      - The settle bench steps both ways, and the layout mirrors the sides.
      - Both directions hold 0.1 % (doc/integrator1.md).

@@ -355,3 +355,20 @@ def test_extracted_sides_of_the_first_integrator_couple_alike():
         print(f"{kind}: side P {p:.2f} fF, side N {n:.2f} fF")
         assert p > 1 and n > 1, kind
         assert abs(p - n) <= SIDE_TOLERANCE_FF, kind
+
+
+@pytest.mark.parametrize("unit_um, message", [
+    (5.6, None),
+    (5.7, "no room between the band and the TOP lines"),
+    (10.0, "no room between the switches and the bars under the main array"),
+])
+def test_resonator_arrays_need_room_above_their_blocks(unit_um, message):
+    sizes = copy.deepcopy(load_sizes(SIZES))
+    sizes["dsm_integrator1"]["capacitors"]["CG"].update(w=unit_um, l=unit_um)
+    if message is None:
+        layout.script("dsm_integrator1", sizes, "edited")
+        print(f"CG of {unit_um} um: drawn")
+        return
+    with pytest.raises(layout.LayoutError, match=message) as error:
+        layout.script("dsm_integrator1", sizes, "edited")
+    print(f"CG of {unit_um} um: {error.value}")

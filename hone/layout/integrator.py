@@ -868,12 +868,17 @@ class IntegratorLayout:
         return self.resonator_bar + BAR_DROP
 
     def check_resonator_room(self):
-        """Raise where a resonator array above its block would reach the bars under the main array."""
-        height = max(turned_size(self.arrays[cell])[1] for cell in self.design.resonator_cells)
+        """Raise where a resonator array above its block would reach the bars under the main array or
+        leave its TOP jumper no room before the TOP line."""
+        width, height = (max(size) for size in zip(*(turned_size(self.arrays[cell])
+                                                      for cell in self.design.resonator_cells)))
         highest = self.main_bottom - BAR_DROP - (len(self.design.climbing) - 1) * TRACK_PITCH
         if self.resonator_bottom() + height + mim.CAP_TO_METAL3 > highest - TRACK // 2:
             raise LayoutError(f"{self.cell}: the resonator arrays find no room between the switches and "
                               f"the bars under the main array")
+        if self.band_inner + width + BUS_TAP > self.line_x["top"][0]:
+            raise LayoutError(f"{self.cell}: the resonator arrays find no room between the band and the "
+                              f"TOP lines")
 
     def bus_y(self, net):
         """Centre y of one of the main array's horizontal buses."""
